@@ -12,6 +12,9 @@ kulon_phase driven at 256 kHz: timing, decode check and supply current
 Vdda   vdda   0  {vdd}
 Vcomp  vcomp  0  {vdd}
 Vcm    cm     0  0.45
+* 1 mV apart: a comparator strobed with equal inputs stays metastable
+* and stopped the transient with a too small time step
+Vcmn   cmn    0  0.449
 
 * clock: 3 ns edges through 2 kOhm, rising at 1 us + k*period
 Vclk   clksrc 0  pulse(0 {vdd} 1u 3n 3n {period/2-3n} {period})
@@ -29,17 +32,22 @@ Rslc   slcsrc slc  10k
 Vpol   polsrc 0  {pol*vdd}
 Rpol   polsrc pol  10k
 
-* comparator decisions 0 1 0 0 1 1 0 1 0, 15 ns after each CLK rising edge
-Vq     qsrc   0  pwl(0 0 4.92125u 0 4.92325u {vdd} 8.8275u {vdd} 8.8295u 0 16.64u 0 16.642u {vdd}
-+                    24.4525u {vdd} 24.4545u 0 28.35875u 0 28.36075u {vdd} 32.265u {vdd} 32.267u 0)
+* comparator decisions 0 1 0 0 1 1 0 1 0, 8 ns after each CLK rising edge,
+* as kulon_comp decides at ss_cold and before P1D rises
+Vq     qsrc   0  pwl(0 0 4.91425u 0 4.91625u {vdd} 8.8205u {vdd} 8.8225u 0 16.633u 0 16.635u {vdd}
++                    24.4455u {vdd} 24.4475u 0 28.35175u 0 28.35375u {vdd} 32.258u {vdd} 32.26u 0)
 Rq     qsrc   q  2k
 Cwq    q      0  3f
+
+* CLK starts low, so phase 2 is on: without this hint the operating point
+* at ss_cold failed inside the non-overlap latch
+.nodeset v(p1)=0 v(p2)={vdd}
 
 Xdut   vdda 0 clk q rst cal slc pol p1 p1b p2 p2b p1e p1eb p2e p2eb
 +      stb ch chb epp epn enp enn r1 r1b r2 r2b b1 b1b b0 b0b rsti rstib bit  kulon_phase
 
 * strobe load: the comparator itself
-Xcomp  vcomp 0 cm cm stb cq cqb  kulon_comp
+Xcomp  vcomp 0 cm cmn stb cq cqb  kulon_comp
 
 * switch gates and wire
 Cp1    p1     0  10f

@@ -118,53 +118,50 @@ simulations in ngspice with the kit's models.
 4. Phase generator and the whole loop
 -------------------------------------
 
-4.1 Whole-loop transient stops with "timestep too small" (open)
-    Transient runs of kulon_adc stop after 3 to 250 us with "timestep too
-    small", nearly always naming the first npn13G2 of kulon_bias. The same
-    stop came with a Gummel-Poon stand-in for the npn, and with bias and
-    reference replaced by sources it named the node VDDA, so the device
-    named is only where Newton gave up. Integration method, reltol, abstol,
-    vntol, chgtol, gmin, itl4, pivoting, KLU, a separate supply filter for
-    the core and a stiffer supply each moved the stop but did not remove
-    it. With every phase signal from bench sources the loop ran 150 us
-    clean; with the top-plate phases alone from sources it ran 133 us.
-    After the redesign of 4.2 and with 1 fF from every node to ground
-    (ngspice cshunt, kept in the loop deck as a uniform wire estimate) a
-    16-cycle conversion ran through once, which showed the polarity fault of
-    4.5. With that fixed, every state of the loop bench stops again, between
-    27 and 250 us, at every corner (CI run of the loop bench). Raw runs of
-    the main state at tt, 300 us each: trapezoidal integration stopped at
-    127 us, a 10 ns step limit at 96 us, reltol = 1e-3 at 47 us, and 10 fF
-    from every node (cshunt = 1e-14) ran through, at about 11 s of CPU a
-    cycle; no whole conversion has been tried with it. The whole-loop rows
-    stay open; the cause is not found yet. The pins of kulon_adc now
-    carry wire estimates (15 to 20 fF), since a clock pin driven through
-    1 kOhm into a bare gate made a time constant of picoseconds.
+4.1 Whole-loop transient stops with "timestep too small"
+    Transient runs of kulon_adc stopped after 3 to 250 us with "timestep
+    too small", nearly always naming the first npn13G2 of kulon_bias. The
+    name is the device whose convergence test failed last: the npn13G2
+    test holds the current through each internal resistor of the device
+    to reltol times its current plus abstol, which at 80 nA and the
+    default abstol of 1 pA asks for Newton updates of under a nanovolt
+    across 50 to 90 ohm. The matrix of the loop (kit MIM capacitors with
+    55 mOhm in series, pA/V switch nodes) cannot resolve that at a fast
+    edge, so Newton never converges and the step shrinks to nothing. In
+    16-cycle runs at tt with the static generator of 4.2, runs without
+    further aids stopped in 9 of 17 settings (reltol 1e-3 always; abstol,
+    chgtol, itl4 and rshunt made no difference). At ss_cold every setting
+    without a shunt capacitance stopped at 4.13 us of the supply ramp,
+    where the logic and the OTA turn on at 0.47 V. The loop deck now
+    carries abstol = 100 pA and 10 fF from every node to ground (ngspice
+    cshunt), with which the start-up at ss_cold and the runs of 4.6 went
+    through. In 16-cycle runs at tt (10 reset cycles) the shunt capacitance
+    left the count equal (11 of 16), moved count_err from 0.093 to 0.092
+    and dVBE by -0.018 mV.
 
-4.2 Phase generator with slow ramps
+4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow
-    ramps of long-channel PMOS on small MIM capacitors, with latches as
-    flip-flops. It met its own bench at every corner, but in the loop it
-    stopped the transient as in 4.1. The generator is now static CMOS: a
-    cross-coupled NOR non-overlap pair with four-stage delay chains of
-    L = 5 um inverters, master-slave flip-flops with clear for the decision
-    and the chopper, and transmission-gate multiplexers for the DAC, bank
-    and input lines. It has 212 transistors, above the plan's budget of
-    about 150 (see 4.4). The static generator did not cure 4.1 either.
+    ramps of long-channel PMOS on MIM capacitors; the second (212
+    transistors) used four-stage chains of L = 5 um inverters with 33 ns
+    gaps. Both met the phase bench, but in the loop their slow, spread-out
+    edges made six separate edge windows a cycle with many rejected time
+    points, and 24 s of CPU a cycle. The generator is now static CMOS timed
+    by gate delays alone (148 transistors): two L = 2 um stages set the
+    non-overlap and the lead of the top-plate phases (about 2.7 ns at every
+    corner), two L = 4 um stages give the comparator 13 ns before the DAC
+    lines switch, and the chopper toggle is a latch pair clocked by the two
+    phases. Every edge of a clock edge now lies within about 20 ns of it.
 
 4.3 Flip-flop race at ff_hot
-    The chopper toggle flip-flop toggled on both clock edges at ff_hot: at
-    the falling edge the skew between CK and CKB left the NMOS halves of
-    master and slave open together, and the new value raced through. Two
-    slow stages between master and slave now outlast the skew. A slow
-    clock edge straight from a delay chain did the same at tt; the
-    flip-flop clocks are buffered by two plain inverters.
+    The chopper toggle flip-flop of the second generator toggled on both
+    clock edges at ff_hot, because the skew between CK and CKB left master
+    and slave open together. The toggle is now a master latch open in
+    phase 2 and a slave latch open in phase 1, which never overlap.
 
-4.4 Phase generator over its current budget
-    The static generator draws 0.32 uA at tt and 0.64 uA at ff_hot (phase
-    bench), against a plan budget of 0.3 uA, because the long-channel
-    delay stages switch slowly. The supply-current row (4 uA at tt) still
-    has margin; the budget is listed as open.
+4.4 Phase generator current
+    The generator of 4.2 drew 0.32 uA at tt and 0.64 uA at ff_hot. The
+    present one draws 0.20 uA at tt, 0.18 uA at ss_cold and 0.36 uA at
+    ff_hot (phase bench), so ff_hot stays above the plan's 0.3 uA.
 
 4.5 Decision polarity inverted
     The first 16-cycle run counted no ones: the integrating capacitor gained
@@ -174,3 +171,26 @@ simulations in ngspice with the kit's models.
     positive feedback. The comparator now takes INTN on its plus input, and
     the residue readout of scripts/kulon.tcl uses the same sign (its tests
     were changed with it).
+
+4.6 Cost of the whole loop
+    With the generator of 4.2 a cycle took 3190 Newton iterations (670
+    accepted and 276 rejected points) over 511 PSP devices: 24 s of CPU.
+    With the present generator it takes 2210 iterations (415 accepted, 147
+    rejected) over 445 devices. The count rests on settled charge, which
+    gear integration conserves at any step size, so the loop deck runs at
+    trtol = 100 (default 7): about 1300 iterations a cycle. All figures
+    here are from 16-cycle runs at tt after 10 reset cycles.
+
+4.7 Balanced comparator stalls the solver
+    A StrongARM strobed with exactly equal inputs stays on its metastable
+    point, and the transient stalled there: the phase bench stopped at a
+    clock edge with its comparator load on one common-mode source. That
+    load now sees 1 mV between its inputs. In the loop the strobe is gated
+    off while RST holds the integrator at zero, and RST is released in
+    phase 1, so the first phase 2 integrates before the first strobe.
+
+4.8 Operating point of the phase bench at ss_cold
+    With the present generator the operating point at ss_cold failed in
+    the latch formed by the two non-overlap gates, while every subset of
+    the generator converged. CLK starts low, so the bench gives the
+    solver the phase 2 state as a hint (.nodeset).

@@ -13,9 +13,9 @@ below is a case that would have broken the plan, with its severity, the fix
 taken and the test or run of this repository that now covers it. Rows R1 to
 R10 come from the first review; rows S1 to S4 come from a second reading of
 the plan and the specification. A row that names a part not built yet is
-listed in ``signoff/pending``. The state cases of the ``loop`` bench are
-written, but the whole-loop transient does not yet run to the end of a
-conversion (design note 4.1), so no row that rests on it is covered yet.
+listed in ``signoff/pending``. The state cases of the converter run in
+the ``states`` bench (row ``loop_states`` of the project's own, at tt); the
+main conversion runs in the ``loop`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +42,9 @@ conversion (design note 4.1), so no row that rests on it is covered yet.
      - blocks end codes
      - M resets to VCMI with the top plates; C_M of about 300 fF keeps the
        step of M under 0.17 V at the largest unit.
-     - Written: ``loop`` bench cases ctat_minus and ctat_plus (TB = 7, both
-       POL) at tt, not yet completing (pending loop_tt); the deck printing
-       min and max of M at ss_cold and ff_hot is not written yet.
+     - ``states`` bench cases ctat_minus and ctat_plus (TB = 7, both POL)
+       at tt; the deck printing min and max of M at ss_cold and ff_hot is
+       not written yet (pending R2).
    * - R3
      - Dynamic range at 85 C misses 70 dB when the full scale follows the
        C_A code and OTA and reference noise are left out.
@@ -71,10 +71,9 @@ conversion (design note 4.1), so no row that rests on it is covered yet.
      - blocks offset in use
      - CAL opens both pin switches and ties both C_S bottoms to VINN
        (``kulon_phase`` decode of EPP, EPN, ENP, ENN).
-     - Written: ``loop`` bench cases cal_slc0 and cal_slc1 with 40 mV at
-       the pins (balanced count expected), not yet completing (pending
-       loop_tt); the offset bench with current in the shunt is not built
-       yet.
+     - ``states`` bench cases cal_slc0 and cal_slc1 with 40 mV at the pins
+       (balanced count expected); the offset bench with current in the
+       shunt is not built yet.
    * - R7
      - The 256-cycle transistor loop may outlast the run limit.
      - can time out loop rows
@@ -109,9 +108,9 @@ conversion (design note 4.1), so no row that rests on it is covered yet.
      - ``loop`` converts at TB = 7, TA = 0 in both polarities, where the CTAT
        term moves V_REF by about 16 %, and holds each count to its charge
        balance. The measured lambda is not fed back to tc yet.
-     - Written: ``loop`` bench at tt, cases ctat_minus and ctat_plus
-       (err_ctat_minus, err_ctat_plus, inside count_err); not yet
-       completing (pending loop_tt).
+     - ``states`` bench at tt, cases ctat_minus and ctat_plus
+       (err_ctat_minus, err_ctat_plus, inside states_err, row
+       loop_states).
    * - S2
      - Mismatch of the two 80 nA mirror legs of the reference core adds a
        dVBE error that is nearly constant over temperature, which the 27 C
@@ -126,9 +125,8 @@ conversion (design note 4.1), so no row that rests on it is covered yet.
        conversion.
      - blocks the job
      - Converted on transistors.
-     - Written: ``loop`` bench at tt, cases cal_slc0, cal_slc1 (balanced
-       count) and slc (mirrored count), inside count_err; not yet
-       completing (pending loop_tt).
+     - ``states`` bench at tt, cases cal_slc0, cal_slc1 (balanced count)
+       and slc (mirrored count), inside states_err (row loop_states).
    * - S4
      - The start-up bench can pass with the start-up leg missing, because a
        fast supply ramp starts the loop by displacement current.

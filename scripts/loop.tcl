@@ -4,7 +4,7 @@
 
 namespace eval loop {
     variable tclk     3.90625e-6
-    variable resets   24
+    variable resets   20
     variable root     [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -37,9 +37,11 @@ proc loop::deck {name options} {
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/kulon_adc.spice
-* 1 fF from every node to ground, a uniform wire estimate: without it the
-* transient of the whole loop stops with "timestep too small"
-.option cshunt=1e-15
+* Numerical aids of the whole loop (design notes 4.1 and 4.6). 10 fF from
+* every node to ground: without it the run stops with "timestep too small"
+* at a clock edge or in the supply ramp at ss_cold. trtol 100: the count
+* rests on settled charge, which gear integration conserves at any step.
+.option cshunt=1e-14 trtol=100
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the
 * all-zero state and RST holds the logic until bias and CMFB have settled
@@ -125,4 +127,38 @@ proc loop::convert {dir cases} {
         dict set runs $name [figures $dir $name $options [dict get $logs $name]]
     }
     return $runs
+}
+
+# Runs conversions (dict name -> code, state and input) at the corner of the
+# environment and holds each count to the charge balance of its own run.
+# Returns name -> the run's figures with err, fs (full scale) and dvbe added.
+proc loop::balance {cases} {
+    global env
+    set carea [kulon::header_carea $env(SIGNOFF_HEADER)]
+    set caps  [kulon::subckt_caps $env(SIGNOFF_NETLIST) kulon_sc $carea]
+    # shunt current that drops the input voltage at this temperature
+    set shunt [expr {0.020 * (1.0 + 3.5e-3 * ($env(SIGNOFF_TEMP) - 27.0))}]
+    set options [dict create]
+    dict for {name case} $cases {
+        dict set options $name [dict merge $case [dict create \
+                                    current [expr {[dict get $case vin] / $shunt}]]]
+    }
+    set runs [convert $env(SIGNOFF_DIR) $options]
+
+    set result [dict create]
+    dict for {name run} $runs {
+        set case [dict get $options $name]
+        set design [kulon::sc_design $caps [dict get $case ta] [dict get $case tb]]
+        set ratio [kulon::sc_ratio $design]
+        set dvbe [expr {[dict get $run vbe1] - [dict get $run vbe8]}]
+        set vref [kulon::vref $dvbe [dict get $run vbe1] [kulon::sc_lambda $design] \
+                      [dict get $case pol]]
+        # SLC swaps the input; CAL opens the pins and shorts both inputs
+        set vs [expr {[dict get $case cal] ? 0.0
+                      : ([dict get $case slc] ? -1.0 : 1.0) * [dict get $run vs]}]
+        set err [kulon::count_err [dict get $run count] [dict get $run cycles] $vs $ratio 1.0 $vref]
+        dict set result $name [dict merge $run [dict create err $err \
+                                   fs [expr {$ratio * $vref}] dvbe $dvbe]]
+    }
+    return $result
 }

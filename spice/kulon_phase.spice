@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
-* kulon_phase.spice  Phase generator, decision flip-flop and switch decode
+* kulon_phase.spice  Phase generator, chopper toggle and switch decode
 * ----------------------------------------------------------------------------
-* Static CMOS only: every node is driven at all times, and delays come from
-* chains of long-channel inverters, so no edge is slower than about 20 ns.
+* Static CMOS. Every edge of a cycle follows CLK within about 20 ns through
+* gate delays alone, so the edges of one clock edge fall into one window of
+* the loop transient instead of six.
 
 * ---- gates ------------------------------------------------------------------
 * junction areas for 0.34 um diffusions; wider devices scale as w
@@ -12,18 +13,23 @@ XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends kulon_phase_inv
 
-* output driver: 30 fF of switch gates and wire in about 2 ns
+* output driver: 40 fF of switch gates and wire in about 1 ns
 .subckt kulon_phase_drv A Y VDDA VSSA
 XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP  Y  A  VDDA VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends kulon_phase_drv
 
-* delay stage: L = 5 um into the next stage's gate and a 2 fF MIM
-.subckt kulon_phase_dly A Y VDDA VSSA
-XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=5u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.3u  l=5u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC   Y  VSSA cap_cmim w=1.14u l=1.14u
-.ends kulon_phase_dly
+* delay stage: L = 2 um, about 1 ns into the next gate
+.subckt kulon_phase_lag A Y VDDA VSSA
+XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.3u  l=2u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends kulon_phase_lag
+
+* slow stage: L = 4 um, several ns into the next gate
+.subckt kulon_phase_slow A Y VDDA VSSA
+XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=4u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.3u  l=4u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends kulon_phase_slow
 
 .subckt kulon_phase_nor2 A B Y VDDA VSSA
 XMNA Y  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -45,22 +51,6 @@ XMN  A  S  Y    VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMP  A  SB Y    VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends kulon_phase_tg
 
-* rising-edge flip-flop with asynchronous clear: master open while CK is low
-* Two slow stages between master and slave outlast the skew of CK and CKB,
-* which let a new value race through both latches at ff_hot.
-.subckt kulon_phase_dff D CK CKB R Q QB VDDA VSSA
-Xtm  D    MA   CKB CK  VDDA VSSA kulon_phase_tg
-Xnm  MA   R    MAB VDDA VSSA     kulon_phase_nor2
-Xim  MAB  MF   VDDA VSSA         kulon_phase_inv
-Xfm  MF   MA   CK  CKB VDDA VSSA kulon_phase_tg
-Xd1  MAB  MD1  VDDA VSSA         kulon_phase_dly
-Xd2  MD1  MD   VDDA VSSA         kulon_phase_dly
-Xts  MD   SA   CK  CKB VDDA VSSA kulon_phase_tg
-Xns  SA   R    Q   VDDA VSSA     kulon_phase_nor2
-Xis  Q    QB   VDDA VSSA         kulon_phase_inv
-Xfs  QB   SA   CKB CK  VDDA VSSA kulon_phase_tg
-.ends kulon_phase_dff
-
 * ---- phase generator --------------------------------------------------------
 
 .subckt kulon_phase VDDA VSSA CLK Q RST CAL SLC POL P1 P1B P2 P2B P1E P1EB P2E P2EB
@@ -70,64 +60,46 @@ Xfs  QB   SA   CKB CK  VDDA VSSA kulon_phase_tg
 Xck1   CLK   CLKB   VDDA VSSA         kulon_phase_inv
 Xck2   CLKB  CLKI   VDDA VSSA         kulon_phase_inv
 
-* non-overlap: each phase waits for the delayed fall of the other
-Xn1    CLKB  D2     F1   VDDA VSSA    kulon_phase_nor2
-Xn2    CLKI  D1     F2   VDDA VSSA    kulon_phase_nor2
-Xd1a   F1    F1A    VDDA VSSA         kulon_phase_dly
-Xd1b   F1A   F1B    VDDA VSSA         kulon_phase_dly
-Xd1c   F1B   F1C    VDDA VSSA         kulon_phase_dly
-Xd1d   F1C   D1     VDDA VSSA         kulon_phase_dly
-Xd2a   F2    F2A    VDDA VSSA         kulon_phase_dly
-Xd2b   F2A   F2B    VDDA VSSA         kulon_phase_dly
-Xd2c   F2B   F2C    VDDA VSSA         kulon_phase_dly
-Xd2d   F2C   D2     VDDA VSSA         kulon_phase_dly
+* non-overlap: each phase starts once the other's bottom line has fallen
+Xn1    CLKB  P2     F1   VDDA VSSA    kulon_phase_nor2
+Xn2    CLKI  P1     F2   VDDA VSSA    kulon_phase_nor2
 
-* late phases from the chain ends
-Xl1    D1    L1B    VDDA VSSA         kulon_phase_inv
-Xl1d   L1B   P1     VDDA VSSA         kulon_phase_drv
-Xl1b   P1    P1B    VDDA VSSA         kulon_phase_drv
-Xl2    D2    L2B    VDDA VSSA         kulon_phase_inv
-Xl2d   L2B   P2     VDDA VSSA         kulon_phase_drv
-Xl2b   P2    P2B    VDDA VSSA         kulon_phase_drv
+* bottom phases: two lag stages behind the gate, so that the top
+* phases of the same gate always fall first
+Xd1a   F1    F1A    VDDA VSSA         kulon_phase_lag
+Xd1b   F1A   F1D    VDDA VSSA         kulon_phase_lag
+Xl1b   F1D   P1B    VDDA VSSA         kulon_phase_drv
+Xl1    P1B   P1     VDDA VSSA         kulon_phase_drv
+Xd2a   F2    F2A    VDDA VSSA         kulon_phase_lag
+Xd2b   F2A   F2D    VDDA VSSA         kulon_phase_lag
+Xl2b   F2D   P2B    VDDA VSSA         kulon_phase_drv
+Xl2    P2B   P2     VDDA VSSA         kulon_phase_drv
 
-* early phases: rise after the late phase, fall with the gate output
-Xe1    F1    E1B    VDDA VSSA         kulon_phase_inv
-Xe1n   E1B   P1B    E1   VDDA VSSA    kulon_phase_nor2
-Xe1i   E1    E1I    VDDA VSSA         kulon_phase_inv
-Xe1d   E1I   P1E    VDDA VSSA         kulon_phase_drv
+* top phases: rise after the bottom phase, fall with the gate
+Xe1n   F1    P1     E1B  VDDA VSSA    kulon_phase_nand2
+Xe1    E1B   P1E    VDDA VSSA         kulon_phase_drv
 Xe1b   P1E   P1EB   VDDA VSSA         kulon_phase_drv
-Xe2    F2    E2B    VDDA VSSA         kulon_phase_inv
-Xe2n   E2B   P2B    E2   VDDA VSSA    kulon_phase_nor2
-Xe2i   E2    E2I    VDDA VSSA         kulon_phase_inv
-Xe2d   E2I   P2E    VDDA VSSA         kulon_phase_drv
+Xe2n   F2    P2     E2B  VDDA VSSA    kulon_phase_nand2
+Xe2    E2B   P2E    VDDA VSSA         kulon_phase_drv
 Xe2b   P2E   P2EB   VDDA VSSA         kulon_phase_drv
 
-* comparator strobe: phi1 early, after the integrator has been let go
-Xs1    E1B   STB    VDDA VSSA         kulon_phase_inv
+* comparator strobe: phase 1, so the integrator has been let go
+* No strobe while RST holds the integrator at zero: a balanced StrongARM
+* decides nothing useful there and only wastes its regeneration current.
+Xs1    P1B   RST    STB  VDDA VSSA    kulon_phase_nor2
 
-* decision clock: four stages after the strobe, then the data valid flag
-Xk1    STB   K1     VDDA VSSA         kulon_phase_dly
-Xk2    K1    K2     VDDA VSSA         kulon_phase_dly
-Xk3    K2    K3     VDDA VSSA         kulon_phase_dly
-Xk4    K3    K4     VDDA VSSA         kulon_phase_dly
-* sharp edges for the flip-flop clocks: a slow edge opens master and slave
-Xk5    K4    LATB   VDDA VSSA         kulon_phase_inv
-Xk5b   LATB  LAT    VDDA VSSA         kulon_phase_inv
-Xk6    LAT   K6     VDDA VSSA         kulon_phase_dly
-Xk7    K6    DV     VDDA VSSA         kulon_phase_dly
-
-* decision flip-flop and chopper toggle, both cleared by RST
-Xrst1  RST   RSTIB  VDDA VSSA         kulon_phase_drv
-Xrst2  RSTIB RSTI   VDDA VSSA         kulon_phase_drv
-Xfd    Q     LAT    LATB RST  D  DB   VDDA VSSA  kulon_phase_dff
-Xfc    CHB   LAT    LATB RST  CHI CHBI VDDA VSSA kulon_phase_dff
-Xch1   CHBI  CH     VDDA VSSA         kulon_phase_drv
-Xch2   CHI   CHB    VDDA VSSA         kulon_phase_drv
-Xbit   DB    BIT    VDDA VSSA         kulon_phase_inv
-
-* DAC phase: phi1 once the decision is valid, ends with phi1
+* DAC phase: phase 1 once the comparator has had time to decide
+Xv1    P1    V1     VDDA VSSA         kulon_phase_slow
+Xv2    V1    DV     VDDA VSSA         kulon_phase_slow
 Xpd    P1    DV     P1DB VDDA VSSA    kulon_phase_nand2
 Xpdi   P1DB  P1D    VDDA VSSA         kulon_phase_inv
+
+* decision: the comparator's set-reset latch holds d from its decision in
+* phase 1 to the next strobe, so BIT and the DAC lines share one latch
+Xq1    Q     DB     VDDA VSSA         kulon_phase_inv
+Xq2    DB    D      VDDA VSSA         kulon_phase_inv
+* BIT held low during reset
+Xbit   DB    RST    BIT  VDDA VSSA    kulon_phase_nor2
 
 * reference DAC lines: R1 = d ? P2 : P1D, R2 = d ? P1D : P2
 Xr1a   P2    R1     D    DB  VDDA VSSA kulon_phase_tg
@@ -150,29 +122,48 @@ Xb0b   R2    B0     POL  POLB VDDA VSSA kulon_phase_tg
 Xb0c   R1B   B0B    POLB POL VDDA VSSA kulon_phase_tg
 Xb0d   R2B   B0B    POL  POLB VDDA VSSA kulon_phase_tg
 
+* chopper toggle: master latch open in phase 2, slave in phase 1, so the
+* two are never open together and the chopper flips once, early in phase 1
+Xma    SAB   MA     P2   P2B  VDDA VSSA kulon_phase_tg
+Xmi    MA    MAB    VDDA VSSA         kulon_phase_inv
+Xmk    MAB   MAK    VDDA VSSA         kulon_phase_inv
+Xmf    MAK   MA     P2B  P2   VDDA VSSA kulon_phase_tg
+Xsa    MA    SA     P1   P1B  VDDA VSSA kulon_phase_tg
+Xsn    SA    RST    SAB  VDDA VSSA    kulon_phase_nor2
+Xsk    SAB   SAK    VDDA VSSA         kulon_phase_inv
+Xsf    SAK   SA     P1B  P1   VDDA VSSA kulon_phase_tg
+* RST holds SAB low: CH = 0
+Xch1   SAB   CHB    VDDA VSSA         kulon_phase_drv
+Xch2   CHB   CH     VDDA VSSA         kulon_phase_drv
+
+* integrator reset
+Xrst1  RST   RSTIB  VDDA VSSA         kulon_phase_drv
+Xrst2  RSTIB RSTI   VDDA VSSA         kulon_phase_drv
+
 * input sampling enables (static selects)
-* X1: normal, X2: swapped, CAL: P side held on VINN, VINP open
+* normal: EPP = ENN = P1, EPN = ENP = P2; SLC swaps P1 and P2;
+* CAL: P side held on VINN, VINP open
 Xslc   SLC   SLCB   VDDA VSSA         kulon_phase_inv
 Xcal   CAL   CALB   VDDA VSSA         kulon_phase_inv
-Xx1    SLC   CAL    X1   VDDA VSSA    kulon_phase_nor2
-Xx2    SLCB  CAL    X2   VDDA VSSA    kulon_phase_nor2
-Xx1b   X1    X1B    VDDA VSSA         kulon_phase_inv
-Xx2b   X2    X2B    VDDA VSSA         kulon_phase_inv
-* EPP = X1 ? P1 : X2 ? P2 : 0
-Xpp1   P1    EPP    X1   X1B VDDA VSSA kulon_phase_tg
-Xpp2   P2    EPP    X2   X2B VDDA VSSA kulon_phase_tg
+Xsa1   P1    SX1    SLCB SLC  VDDA VSSA kulon_phase_tg
+Xsa2   P2    SX1    SLC  SLCB VDDA VSSA kulon_phase_tg
+Xsb1   P2    SX2    SLCB SLC  VDDA VSSA kulon_phase_tg
+Xsb2   P1    SX2    SLC  SLCB VDDA VSSA kulon_phase_tg
+Xepp   SX1   EPP    CALB CAL  VDDA VSSA kulon_phase_tg
 XMpp0  EPP   CAL    VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* ENP = X1 ? P2 : X2 ? P1 : 0
-Xnp1   P2    ENP    X1   X1B VDDA VSSA kulon_phase_tg
-Xnp2   P1    ENP    X2   X2B VDDA VSSA kulon_phase_tg
-XMnp0  ENP   CAL    VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* EPN = X1 ? P2 : X2 ? P1 : 1
-Xpn1   P2    EPN    X1   X1B VDDA VSSA kulon_phase_tg
-Xpn2   P1    EPN    X2   X2B VDDA VSSA kulon_phase_tg
-XMpn1  EPN   CALB   VDDA VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* ENN = X1 ? P1 : X2 ? P2 : 1
-Xnn1   P1    ENN    X1   X1B VDDA VSSA kulon_phase_tg
-Xnn2   P2    ENN    X2   X2B VDDA VSSA kulon_phase_tg
+Xenn   SX1   ENN    CALB CAL  VDDA VSSA kulon_phase_tg
 XMnn1  ENN   CALB   VDDA VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xepn   SX2   EPN    CALB CAL  VDDA VSSA kulon_phase_tg
+XMpn1  EPN   CALB   VDDA VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xenp   SX2   ENP    CALB CAL  VDDA VSSA kulon_phase_tg
+XMnp0  ENP   CAL    VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* wire estimates of the internal lines
+Cw_p1d   P1D   VSSA  3f
+Cw_p1db  P1DB  VSSA  3f
+Cw_d     D     VSSA  4f
+Cw_db    DB    VSSA  4f
+Cw_sx1   SX1   VSSA  2f
+Cw_sx2   SX2   VSSA  2f
 
 .ends kulon_phase
