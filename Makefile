@@ -2,7 +2,7 @@
 # Makefile  Kulon-gauge tests, benches and sign-off
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/kulon.toml
-BENCHES := bias ota comp phase tc loop
+BENCHES := bias ota comp phase tc loop states
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all setup check main signoff lock clean $(BENCHES)

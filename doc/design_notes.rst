@@ -118,26 +118,29 @@ simulations in ngspice with the kit's models.
 4. Phase generator and the whole loop
 -------------------------------------
 
-4.1 Whole-loop transient stops with "timestep too small"
-    Transient runs of kulon_adc stopped after 3 to 250 us with "timestep
-    too small", nearly always naming the first npn13G2 of kulon_bias. The
-    name is the device whose convergence test failed last: the npn13G2
-    test holds the current through each internal resistor of the device
-    to reltol times its current plus abstol, which at 80 nA and the
-    default abstol of 1 pA asks for Newton updates of under a nanovolt
-    across 50 to 90 ohm. The matrix of the loop (kit MIM capacitors with
-    55 mOhm in series, pA/V switch nodes) cannot resolve that at a fast
-    edge, so Newton never converges and the step shrinks to nothing. In
-    16-cycle runs at tt with the static generator of 4.2, runs without
-    further aids stopped in 9 of 17 settings (reltol 1e-3 always; abstol,
-    chgtol, itl4 and rshunt made no difference). At ss_cold every setting
-    without a shunt capacitance stopped at 4.13 us of the supply ramp,
-    where the logic and the OTA turn on at 0.47 V. The loop deck now
-    carries abstol = 100 pA and 10 fF from every node to ground (ngspice
-    cshunt), with which the start-up at ss_cold and the runs of 4.6 went
-    through. In 16-cycle runs at tt (10 reset cycles) the shunt capacitance
-    left the count equal (11 of 16), moved count_err from 0.093 to 0.092
-    and dVBE by -0.018 mV.
+4.1 Whole-loop transient stops with "timestep too small" (open)
+    Transient runs of kulon_adc stop with "timestep too small", naming the
+    first npn13G2 of kulon_bias. The name only marks the first npn13G2 in
+    instance order: with kulon_ref placed before kulon_bias in a copy of
+    kulon_adc the same stop named the first npn13G2 of kulon_ref. At the
+    stop, each of 12 to 14 attempts ran about 100 Newton iterations while
+    the step was cut by 8 down to 5e-20 s, so Newton does not converge at
+    any step size. The stops come at clock edges, after the RST release,
+    and at ss_cold in the supply ramp near VDDA = 0.47 V, where the logic
+    and the OTA turn on. A given deck stops at the same time point on every
+    run. The same message at clock transitions with npn13G2 is reported on
+    the kit's public issue tracker ("Convergence issues in transient
+    simulation with switched HBT devices"), where steps under 30 ns helped.
+    Tried on short runs at tt and ss_cold, none removing the stop: KLU,
+    abstol from 1e-10 to 1e-8, chgtol 1e-12, itl4 50, rshunt 1e11 and
+    1e12, gmin 1e-15, pivrel and pivtol, trapezoidal integration, maxord 1,
+    ideal resistors in place of the rppd segments (diagnostic). reltol
+    1e-3 makes it come sooner. 10 fF from every node (cshunt 1e-14) and a
+    maximum step of 10 or 20 ns instead of 40 ns delay it. Full-length runs
+    with the present cells, trtol 100 and a 10 ns maximum step stopped at
+    287 us (tt, main conversion), 85.9 us (ss_cold) and 80.1 us (ff_hot),
+    and the state cases at tt between 37 and 127 us. The loop rows stay
+    open with this as their reason.
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow
@@ -176,18 +179,18 @@ simulations in ngspice with the kit's models.
     With the generator of 4.2 a cycle took 3190 Newton iterations (670
     accepted and 276 rejected points) over 511 PSP devices: 24 s of CPU.
     With the present generator it takes 2210 iterations (415 accepted, 147
-    rejected) over 445 devices. The count rests on settled charge, which
-    gear integration conserves at any step size, so the loop deck runs at
-    trtol = 100 (default 7): about 1300 iterations a cycle. All figures
-    here are from 16-cycle runs at tt after 10 reset cycles.
+    rejected) over 445 devices, and about 1340 at trtol = 100 (the count
+    rests on settled charge, which gear integration conserves at any step).
+    These are 16-cycle runs at tt after 10 reset cycles with a 40 ns
+    maximum step. The loop deck holds the step to 20 ns (4.1), which adds
+    points in the quiet part of each cycle.
 
-4.7 Balanced comparator stalls the solver
-    A StrongARM strobed with exactly equal inputs stays on its metastable
-    point, and the transient stalled there: the phase bench stopped at a
-    clock edge with its comparator load on one common-mode source. That
-    load now sees 1 mV between its inputs. In the loop the strobe is gated
-    off while RST holds the integrator at zero, and RST is released in
-    phase 1, so the first phase 2 integrates before the first strobe.
+4.7 Balanced comparator in the phase bench
+    The phase bench stopped at a clock edge with "timestep too small" while
+    its comparator load had both inputs on one common-mode source. With 1 mV
+    between the inputs it runs through; the load now has it. In the loop
+    the strobe is gated off while RST holds the integrator at zero, which
+    saves the regeneration current of useless decisions.
 
 4.8 Operating point of the phase bench at ss_cold
     With the present generator the operating point at ss_cold failed in

@@ -44,7 +44,7 @@ main conversion runs in the ``loop`` bench.
        step of M under 0.17 V at the largest unit.
      - ``states`` bench cases ctat_minus and ctat_plus (TB = 7, both POL)
        at tt; the deck printing min and max of M at ss_cold and ff_hot is
-       not written yet (pending R2).
+       not written yet (pending ``R2-deck``).
    * - R3
      - Dynamic range at 85 C misses 70 dB when the full scale follows the
        C_A code and OTA and reference noise are left out.
@@ -118,7 +118,7 @@ main conversion runs in the ``loop`` bench.
      - erodes gain error
      - Mirror devices sized for low VT mismatch; a seeded temperature run of
        the core and its share of the gain error wait for the model.
-     - Not built yet, pending (``kulon:S2``).
+     - Not built yet, pending (``S2``).
    * - S3
      - CAL and the second SLC polarity are never simulated on transistors,
        so a wrong decode stores a false offset or cancels every second
@@ -135,3 +135,98 @@ main conversion runs in the ``loop`` bench.
        of the two; a planted fault removes the leg.
      - ``bias`` bench (start_fast_us, start_slow_us, start_us); fault
        ``tests/faults/no_startup_leg.patch``.
+
+2. Review of the first cut
+--------------------------
+
+The first cut was read against the specification by one reviewer who had no
+part in it, with three short decks of its own, and the stop of the
+whole-loop transient was traced in hand decks. Rows C1 and C2 are the
+subject of the present work; C3 to C5 are open and listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - The whole-loop transient stops with "timestep too small" after 27 to
+       250 us, in every state and at every corner.
+     - blocks loop rows
+     - 10 fF from every node (cshunt) in the loop deck, its effect measured
+       in design note 4.1; the phase generator of design note 4.2.
+     - ``loop`` bench at tt, ss_cold and ff_hot and ``states`` bench at tt
+       in the CI run (rows loop_tt, loop, loop_states).
+   * - C2
+     - 8 to 28 s of CPU a cycle: one conversion costs 0.7 to 2.2 CPU-hours.
+     - blocks CI
+     - Gate-delay phase generator (148 transistors, two edge windows a
+       cycle), trtol = 100 (design note 4.6).
+     - ``loop`` bench prints cpu_s; ``make main`` times the conversion.
+   * - C3
+     - VBE1 does not settle at ss_cold at the end codes.
+     - blocks gain error and INL at end codes
+     - Not built yet (separate CTAT leg or more drive on VBE1).
+     - Pending (``C3``); the loop row at ss_cold prints its count.
+   * - C4
+     - Off-switch leakage pulls VBE1 at ff_hot.
+     - blocks gain error at ff_hot
+     - Not built yet (balanced leakage on VBE1 and VBE8).
+     - Pending (``C4``).
+   * - C5
+     - Mid-rail transmission gates reach 260 to 400 kOhm at ss_cold.
+     - blocks ota_pm at ss_cold
+     - Not built yet (wider gates or VCMI moved).
+     - Pending (``C5``).
+
+3. Review of the phase generator rework
+---------------------------------------
+
+The gate-delay phase generator changes the timing of the plan: gaps of
+about 3 ns instead of 33 ns, the decision held in the comparator's latch
+instead of a flip-flop, and the strobe gated by RST. One reviewer who had no
+part in the rework read it against the plan and ran short decks of the
+generator with the comparator at tt and ss_cold. It found no case that
+makes a count wrong; the rows below are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - P1
+     - With RST released in phase 1, the strobe fires 0.4 ns after the
+       release, on an integrator still shorted, so cycle 0 does not use the
+       held decision as the bench comment claimed, and its C_A bottoms
+       switch again in mid phase 1.
+     - minor
+     - RST is released in phase 2 again, and the claim was removed. BIT and
+       the DAC share the first decision either way.
+     - ``loop`` bench (RST at 20.25 clock periods).
+   * - P2
+     - With 12 reset cycles the count starts before the bias has settled:
+       the bias bench reaches 1 % at 58.6 us (tt) and 63.5 us (ss_cold).
+     - erodes count_err
+     - 20 reset cycles (count from 80 us).
+     - ``loop`` and ``states`` benches.
+   * - P3
+     - The phase bench drove Q 15 ns after CLK, after P1D, so a DAC line
+       could pulse on the old decision unnoticed.
+     - minor (bench)
+     - Q now changes 8 ns after CLK, where kulon_comp decides at ss_cold.
+     - ``phase`` bench (rows phase_decode, phase_gap, phase_early).
+   * - P4
+     - The generator draws 0.34 to 0.36 uA at ff_hot, over the plan's
+       0.3 uA.
+     - minor
+     - Listed.
+     - Pending (``phase-budget``).

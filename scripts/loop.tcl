@@ -37,11 +37,12 @@ proc loop::deck {name options} {
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/kulon_adc.spice
-* Numerical aids of the whole loop (design notes 4.1 and 4.6). 10 fF from
-* every node to ground: without it the run stops with "timestep too small"
-* at a clock edge or in the supply ramp at ss_cold. trtol 100: the count
-* rests on settled charge, which gear integration conserves at any step.
-.option cshunt=1e-14 trtol=100
+* Time steps of the whole loop (design notes 4.1 and 4.6). The count rests
+* on settled charge, which gear integration conserves at any step, so the
+* truncation tolerance is loose (trtol 100); the step is held to 20 ns,
+* because with 40 ns steps the run stopped with "timestep too small" at a
+* clock edge sooner (the stop is not cured, see design note 4.1).
+.option trtol=100
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the
 * all-zero state and RST holds the logic until bias and CMFB have settled
@@ -66,7 +67,7 @@ Cbit  BIT   0     5f
 .save v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) i(Vdd)
 +     v(xadc.xsc.sxp) v(xadc.xsc.sxn) v(xadc.intp) v(xadc.intn)
 .control
-tran 10n @TEND@ 0 40n
+tran 10n @TEND@ 0 20n
 meas tran iavg avg i(Vdd) from=@T0@ to=@T1@
 print iavg > @NAME@.meas
 wrdata @NAME@.dat v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) v(xadc.xsc.sxp)-v(xadc.intn) v(xadc.xsc.sxn)-v(xadc.intp)

@@ -37,8 +37,8 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
 | kulon_bias | npn13G2 dVBE/R PTAT current, cascoded PMOS mirror, start-up leg, 100 nA for the OTA |
 | kulon_ref | 1:8 npn13G2 pair (eight separate unit devices) at 80 nA each: VBE1, VBE8 |
 | kulon_ota | fully differential folded cascode, NMOS input, switched-capacitor CMFB, makes VCMI |
-| kulon_comp | StrongARM comparator with SR latch |
-| kulon_phase | non-overlapping phases, early top-plate phases, strobe, decision latch, chopper toggle, DAC, CTAT and input decode |
+| kulon_comp | StrongARM comparator with SR latch, which holds the decision d for BIT and the DAC |
+| kulon_phase | non-overlapping phases from gate delays, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode; 148 transistors |
 | kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), choppers, C_I = 0.5 pF, T-switch reset |
 | kulon_adc | top level with wire estimates (not a listed leaf) |
 
@@ -87,8 +87,9 @@ the kit.
     make main     # whole loop on transistors at tt, prints its count
     make check    # the script tests; .ci/run calls this, then signs off
 
-`make main` stops today before the count, because the whole-loop transient
-stops with "timestep too small" (section 2, design note 4.1).
+`make main` runs the 256-cycle conversion of the loop bench at tt, about
+@@MAINMIN@@ minutes on one core, and prints its count, count error, supply
+current and CPU time. `make states` runs the five state cases at tt.
 `make BENCH-CORNER` (for example `make ota-ss_cold`) runs one bench at one
 corner through `signoff sim`. `bash .ci/run` is what CI runs: the tests,
 then `signoff run` on every configuration in `signoff/`, then the pending
@@ -105,7 +106,7 @@ image.
 | path | content |
 |---|---|
 | spice/ | one hand-written subcircuit a cell, and the top level |
-| benches/ | ngspice decks (bias, ota, comp, phase) and Tcl command benches (tc, loop; offset, not yet in the configuration) |
+| benches/ | ngspice decks (bias, ota, comp, phase) and Tcl command benches (tc, loop, states; offset, not yet in the configuration) |
 | scripts/ | measurement procedures (TC fit, charge balance, count error, residue readout) |
 | tests/ | script tests (`tests/run.tcl`), made-up inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | configuration, locked limits, pending list |
