@@ -139,8 +139,11 @@ simulations in ngspice with the kit's models.
     maximum step of 10 or 20 ns instead of 40 ns delay it. Full-length runs
     with the present cells, trtol 100 and a 10 ns maximum step stopped at
     287 us (tt, main conversion), 85.9 us (ss_cold) and 80.1 us (ff_hot),
-    and the state cases at tt between 37 and 127 us. The loop rows stay
-    open with this as their reason.
+    and the state cases at tt between 37 and 127 us. With the 20 ns steps
+    of the loop deck, the CI run of this tree stops at 349.6 us of 1082 us
+    (tt), 13.7 us (ss_cold) and 238.3 us (ff_hot), and the state runs
+    between 72.3 and 240.2 us. The loop rows stay open with this as their
+    reason.
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow

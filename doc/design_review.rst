@@ -77,11 +77,14 @@ main conversion runs in the ``loop`` bench.
    * - R7
      - The 256-cycle transistor loop may outlast the run limit.
      - can time out loop rows
-     - 16 cycles timed first (about 8 s of CPU a cycle); only the needed
-       nodes saved; the state cases run in parallel processes at tt only.
-       The phase logic has 212 transistors, over the budget (pending).
-     - ``loop`` bench prints cpu_s; 16 cycles at tt took 309 s of CPU, so
-       a 256-cycle conversion needs about 36 min (pending loop-cpu).
+     - 16 cycles timed first; only the needed nodes saved; the state
+       cases run in their own bench, in parallel processes at tt. The
+       phase logic has 148 transistors and two edge windows a cycle
+       (design notes 4.2 and 4.6).
+     - ``loop`` bench prints cpu_s; about 9 s of CPU a cycle with 20 ns
+       steps under full load, so a conversion would need about 40 min
+       (pending loop-cpu); the conversion does not yet run to its end
+       (pending loop_tt).
    * - R8
      - OTA phase margin benched in phi2 alone; phi1 hold and reset have a
        higher feedback factor.

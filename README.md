@@ -58,14 +58,17 @@ Nothing here comes from the model or from an extracted layout yet.
 |---|---|---|---|---|---|
 | tc_low, lowest V_REF TC over the trim codes | <= 3000 ppm/C | 2632.9 ppm/C | tt | signoff run, tc bench | met on the schematic; the extracted core is pending |
 | tc_high, highest V_REF TC over the trim codes | >= 4000 ppm/C | 4695.9 ppm/C | tt | signoff run, tc bench | met on the schematic; the extracted core is pending |
-| ota_pm, worst of phi1 hold, phi2 transfer, reset | >= 60 deg | 65.8 deg (worst), 66.4 deg (best) | ss_cold worst | signoff run, ota bench | met |
-| cmfb_pm | >= 45 deg | 81.0 deg (worst), 83.5 deg (best) | ss_cold worst | signoff run, ota bench | met |
-| bias_startup, worst of supply ramp and dead state | <= 500 us | 53.5 us (worst), 31.0 us (best) | ss_cold worst | signoff run, bias bench | met |
-| loop_tt, loop, supply_current | 2 counts, 4 uA | no value: the transient stops | all | signoff run, loop bench | pending |
+| ota_pm, worst of phi1 hold, phi2 transfer, reset | >= 60 deg | 65.81 deg (worst, ss_cold), 66.40 deg (best) | all | signoff run, ota bench | met |
+| cmfb_pm | >= 45 deg | 80.97 deg (worst, ss_cold), 83.49 deg (best) | all | signoff run, ota bench | met |
+| bias_startup, worst of supply ramp and dead state | <= 500 us | 53.5 us (worst, ss_cold), 31.0 us (best) | all | signoff run, bias bench | met |
+| core_startup (drawn core) | <= 500 us | met on the schematic only | all | signoff run signoff/core.toml | pending: the core is not drawn |
+| phase_decode, phase_gap, phase_early (project rows) | 0 errors, >= 1 ns, >= 1 ns | 0 errors; gap 2.62 ns and lead 2.59 ns (worst, ff_hot) | all | signoff run, phase bench | met |
+| loop_tt, loop, supply_current | 2 counts, 4 uA | no value: the main conversion stops with "timestep too small" at 349.6 us of 1082 us (tt), 13.7 us (ss_cold) and 238.3 us (ff_hot) | all | signoff run, loop bench | pending (design note 4.1) |
+| loop_states (project row) | 2 counts | no value: the five state runs stop between 72.3 and 240.2 us | tt | signoff run, states bench | pending |
 | gain_error, offset_cal, inl, dr, model_agree | see lock | not built | | | pending |
 | logic_bench, logic_reset, flow_* | see lock | not built | | | pending |
 
-Other figures of the first cut, from single bench runs at tt:
+Other figures of the first cut, from single bench runs:
 
 | figure | value | run |
 |---|---|---|
@@ -74,8 +77,9 @@ Other figures of the first cut, from single bench runs at tt:
 | OTA A0, phi2 crossover, VDDA current | 78.5 dB, 1.79 MHz, 1.53 uA | ota bench, tt |
 | VCMI | 0.545 V | ota bench, tt |
 | comparator offset, decision time at 1 mV, current | 0.00 mV, 1.9 ns, 0.018 uA | comp bench, tt (no mismatch) |
-| phase non-overlap gap, early lead, CLK to decision latch, current | 33 ns, 36 ns, 71 ns, 0.32 uA | phase bench, tt |
-| whole macro VDDA current | 2.23 uA | loop bench, 16 cycles at tt, before the decision polarity fix (design note 4.5) |
+| phase non-overlap gap, top-plate lead, CLK to P1D, current | 2.79 ns, 2.72 ns, 13.3 ns, 0.18 uA | phase bench, `signoff sim ... phase --corner tt` |
+| phase current at ss_cold and ff_hot | 0.16 uA, 0.34 uA | phase bench at those corners |
+| whole-loop cost | about 2200 Newton iterations a cycle over 445 PSP devices (16 cycles, tt, default tolerances); 1340 at trtol 100 | loop deck runs outside CI (design note 4.6) |
 
 ## 3. Set-up and use
 
@@ -87,9 +91,10 @@ the kit.
     make main     # whole loop on transistors at tt, prints its count
     make check    # the script tests; .ci/run calls this, then signs off
 
-`make main` runs the 256-cycle conversion of the loop bench at tt, about
-@@MAINMIN@@ minutes on one core, and prints its count, count error, supply
-current and CPU time. `make states` runs the five state cases at tt.
+`make main` runs the 256-cycle conversion of the loop bench at tt and
+prints its count, count error, supply current and CPU time; today it stops
+before the count ends, with "timestep too small" at 349.6 us (design note
+4.1). `make states` runs the five state cases at tt.
 `make BENCH-CORNER` (for example `make ota-ss_cold`) runs one bench at one
 corner through `signoff sim`. `bash .ci/run` is what CI runs: the tests,
 then `signoff run` on every configuration in `signoff/`, then the pending
@@ -109,7 +114,7 @@ image.
 | benches/ | ngspice decks (bias, ota, comp, phase) and Tcl command benches (tc, loop, states; offset, not yet in the configuration) |
 | scripts/ | measurement procedures (TC fit, charge balance, count error, residue readout) |
 | tests/ | script tests (`tests/run.tcl`), made-up inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations (kulon.toml for the macro, core.toml for the drawn reference core), locked limits, pending list |
 | doc/ | design review table, design notes |
 
 The npn13G2 model card is validated for VBE from 0.65 to 0.96 V; the
