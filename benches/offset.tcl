@@ -10,9 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
 source [file join $root scripts loop.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} { puts stderr "offset: $name is not set"; exit 1 }
-}
+kulon::require_env offset {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
 
 # even count: both ends in the same chopper state
 set cycles 32

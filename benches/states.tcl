@@ -11,9 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
 source [file join $root scripts loop.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD} {
-    if {![info exists env($name)]} { puts stderr "states: $name is not set"; exit 1 }
-}
+kulon::require_env states {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD}
 
 if {[catch {
     set runs [loop::balance {

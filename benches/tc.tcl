@@ -7,9 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} { puts stderr "tc: $name is not set"; exit 1 }
-}
+kulon::require_env tc {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set dir $env(SIGNOFF_DIR)
 
 # ---- reference core over temperature ---------------------------------------

@@ -8,6 +8,16 @@ namespace eval kulon {
     variable thigh  85.0
 }
 
+# ---- benches ---------------------------------------------------------------
+
+# A command bench stops at once when signoff has not set what it needs.
+proc kulon::require_env {bench names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} { puts stderr "$bench: $name is not set"; exit 1 }
+    }
+}
+
 # ---- numbers and tables ----------------------------------------------------
 
 proc kulon::number {text what} {
