@@ -142,8 +142,19 @@ simulations in ngspice with the kit's models.
     and the state cases at tt between 37 and 127 us. With the 20 ns steps
     of the loop deck, the CI run of this tree stops at 349.6 us of 1082 us
     (tt), 13.7 us (ss_cold) and 238.3 us (ff_hot), and the state runs
-    between 72.3 and 240.2 us. The loop rows stay open with this as their
-    reason.
+    between 72.3 and 240.2 us. In diagnostic copies (stand-ins, never
+    benches) the ss_cold ramp ran through with the phase generator, the SC
+    network or the comparator replaced, but not with the OTA replaced, the
+    MIM series resistors removed or the rppd segments made ideal; with KLU
+    ngspice reported a singular matrix at the bias resistor string and the
+    internal base nodes of the diode-connected npn13G2. The stops at tt
+    fall 0 to 10 ns after a rising CLK edge; in a saved run the lag-stage
+    output F1D of the phase generator dipped to -0.17 V there. A buffer
+    inverter after each lag stage did not remove the stop in short runs at
+    tt and ss_cold, so it was not kept. reltol = 1e-5 let the short runs
+    at tt and ss_cold through at about 4.5 times the CPU time, which no CI
+    run can afford; whether it carries a whole conversion is not known.
+    The loop rows stay open with this as their reason.
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow
