@@ -5,7 +5,7 @@ CONFIG  := signoff/kulon.toml
 BENCHES := bias ota comp phase tc loop states
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup check main signoff lock clean $(BENCHES)
+.PHONY: all setup check main signoff lock clean loop-fine $(BENCHES)
 
 all: check
 
@@ -27,6 +27,11 @@ endef
 $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call bench_rule,$(b),$(c)))))
 
 $(BENCHES): %: %-tt
+
+# main conversion at tt with reltol 1e-5: about 70 min on one core, too long
+# for CI (doc/design_notes.rst 4.1)
+loop-fine: setup
+	KULON_RELTOL=1e-5 signoff sim $(CONFIG) loop --corner tt --out build/loop-fine
 
 signoff:
 	signoff run $(CONFIG)

@@ -27,7 +27,12 @@ proc loop::deck {name options} {
         set level [expr {([dict get $options $key] >> $bit) & 1 ? "vsrc" : "0"}]
         append pins [format "R%-5s %-5s %-5s 10k\n" $pin $level $pin]
     }
-    set map [list @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) \
+    # a run outside CI may tighten the Newton tolerance (make loop-fine)
+    set fine ""
+    if {[info exists env(KULON_RELTOL)]} {
+        set fine ".option reltol=[kulon::number $env(KULON_RELTOL) KULON_RELTOL]"
+    }
+    set map [list @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
                  @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @CURRENT@ [dict get $options current] @TCLK@ $tclk \
                  @TRST@ $trst @TRST2@ [expr {$trst + 5e-9}] \
@@ -43,6 +48,7 @@ proc loop::deck {name options} {
 * because with 40 ns steps the run stopped with "timestep too small" at a
 * clock edge sooner (the stop is not cured, see design note 4.1).
 .option trtol=100
+@FINE@
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the
 * all-zero state and RST holds the logic until bias and CMFB have settled
