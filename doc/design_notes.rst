@@ -152,9 +152,12 @@ simulations in ngspice with the kit's models.
     output F1D of the phase generator dipped to -0.17 V there. A buffer
     inverter after each lag stage did not remove the stop in short runs at
     tt and ss_cold, so it was not kept. reltol = 1e-5 let the short runs
-    at tt and ss_cold through at about 4.5 times the CPU time, which no CI
-    run can afford; whether it carries a whole conversion is not known.
-    The loop rows stay open with this as their reason.
+    at tt and ss_cold through at about 4.5 times the CPU time; the main
+    conversion of the CI run at tt with reltol = 1e-5 added (the deck of
+    make loop-fine), run outside CI, stopped at 826.2 us of 1082 us after
+    2980 s of CPU. reltol = 3e-5 did not get the short runs through, and
+    the same conversion with it stopped at 127.0 us. The loop rows stay
+    open with this as their reason.
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow

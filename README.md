@@ -94,7 +94,10 @@ the kit.
 `make main` runs the 256-cycle conversion of the loop bench at tt and
 prints its count, count error, supply current and CPU time; today it stops
 before the count ends, with "timestep too small" at 349.6 us (design note
-4.1). `make states` runs the five state cases at tt.
+4.1). `make states` runs the five state cases at tt. `make loop-fine` runs
+the same conversion with a Newton tolerance of 1e-5, about 70 minutes on
+one core, which is too long for CI; run outside CI, it stopped at 826.2 us
+(design note 4.1).
 `make BENCH-CORNER` (for example `make ota-ss_cold`) runs one bench at one
 corner through `signoff sim`. `bash .ci/run` is what CI runs: the tests,
 then `signoff run` on every configuration in `signoff/`, then the pending
