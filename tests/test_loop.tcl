@@ -60,7 +60,8 @@ same loop_count_low {dict get [loop::figures $loopdir few {cycles 8} $log] count
 set channel [open [file join $loopdir ok.dat] a]
 puts $channel "1e-3 0.5 garbled"
 close $channel
-refuses loop_garbled_record {loop::figures $loopdir ok {cycles 8} $log} {columns}
+refuses loop_garbled_record {loop::figures $loopdir ok {cycles 8} \
+                                  [file join $loopdir ok.log]} {columns}
 
 synthetic_run $loopdir nomeas {1 0 1 1}
 file delete [file join $loopdir nomeas.meas]
