@@ -119,45 +119,59 @@ simulations in ngspice with the kit's models.
 -------------------------------------
 
 4.1 Whole-loop transient stops with "timestep too small" (open)
-    Transient runs of kulon_adc stop with "timestep too small", naming the
-    first npn13G2 of kulon_bias. The name only marks the first npn13G2 in
-    instance order: with kulon_ref placed before kulon_bias in a copy of
-    kulon_adc the same stop named the first npn13G2 of kulon_ref. At the
-    stop, each of 12 to 14 attempts ran about 100 Newton iterations while
-    the step was cut by 8 down to 5e-20 s, so Newton does not converge at
-    any step size. The stops come at clock edges, after the RST release,
-    and at ss_cold in the supply ramp near VDDA = 0.47 V, where the logic
-    and the OTA turn on. A given deck stops at the same time point on every
-    run. The same message at clock transitions with npn13G2 is reported on
-    the kit's public issue tracker ("Convergence issues in transient
-    simulation with switched HBT devices"), where steps under 30 ns helped.
-    Tried on short runs at tt and ss_cold, none removing the stop: KLU,
-    abstol from 1e-10 to 1e-8, chgtol 1e-12, itl4 50, rshunt 1e11 and
-    1e12, gmin 1e-15, pivrel and pivtol, trapezoidal integration, maxord 1,
-    ideal resistors in place of the rppd segments (diagnostic). reltol
-    1e-3 makes it come sooner. 10 fF from every node (cshunt 1e-14) and a
-    maximum step of 10 or 20 ns instead of 40 ns delay it. Full-length runs
-    with the present cells, trtol 100 and a 10 ns maximum step stopped at
-    287 us (tt, main conversion), 85.9 us (ss_cold) and 80.1 us (ff_hot),
-    and the state cases at tt between 37 and 127 us. With the 20 ns steps
-    of the loop deck, the CI run of this tree stops at 349.6 us of 1082 us
-    (tt), 13.7 us (ss_cold) and 238.3 us (ff_hot), and the state runs
-    between 72.3 and 240.2 us. In diagnostic copies (stand-ins, never
-    benches) the ss_cold ramp ran through with the phase generator, the SC
-    network or the comparator replaced, but not with the OTA replaced, the
-    MIM series resistors removed or the rppd segments made ideal; with KLU
-    ngspice reported a singular matrix at the bias resistor string and the
-    internal base nodes of the diode-connected npn13G2. The stops at tt
-    fall 0 to 10 ns after a rising CLK edge; in a saved run the lag-stage
-    output F1D of the phase generator dipped to -0.17 V there. A buffer
-    inverter after each lag stage did not remove the stop in short runs at
-    tt and ss_cold, so it was not kept. reltol = 1e-5 let the short runs
-    at tt and ss_cold through at about 4.5 times the CPU time; the main
-    conversion of the CI run at tt with reltol = 1e-5 added (the deck of
-    make loop-fine), run outside CI, stopped at 826.2 us of 1082 us after
-    2980 s of CPU. reltol = 3e-5 did not get the short runs through, and
-    the same conversion with it stopped at 127.0 us. The loop rows stay
-    open with this as their reason.
+    Transient runs of kulon_adc stop with "timestep too small" at a clock
+    edge, naming the first npn13G2 in instance order. The cause was traced
+    with a wrapper around the kit's compiled MOSFET and resistor models,
+    built outside the repository for this diagnosis only: it called the
+    models unchanged and logged the node voltages that each Newton
+    iteration handed to them. At every stop examined (ss_cold at 13.69 us,
+    tt at 130.9 us, ff_hot at 91.8 and 136.7 us, state runs at 80.1 and
+    82.0 us) the first iteration of one time step put a small logic node
+    of the phase generator or comparator one to several volts past a rail,
+    PSP103 as compiled for ngspice has no voltage limiting, and within
+    about 30 iterations the iterates ran to 1e11 V and then to NaN. ngspice
+    does not restore the solution after a failed Newton attempt, and the
+    compiled models read it, so every retry at every smaller step starts
+    from NaN and fails. A second wrapper that handed the compiled models
+    the last accepted solution on each retry did not recover the run: the
+    first solve of each retry still came out NaN, so some other state
+    also carries the failed attempt (not traced further). The npn13G2 in
+    the message is only the
+    last device that reported non-convergence before the NaN and plays no
+    part. This accounts for the earlier observations: tolerance, step and
+    solver settings only moved the first divergent step (reltol 1e-5 let
+    the conversion at tt reach 826.2 us, make loop-fine, outside CI).
+    The nodes that started the divergence, and the changes made:
+
+    * V1 and DV, outputs of the L = 4 um slow stages, coupled past the
+      rails by their input edge (V1 at 1.51 V with VDDA at 1.2 V at an
+      accepted point). The delay stages are now current-starved (4.9).
+    * MA, MAK, SA and SAK, the chopper latches, while the supply ramped
+      at ss_cold (VDDA near 0.55 V) and while both transmission gates of
+      a latch were half on at a phase edge. Both latches are now reset by
+      RST and held by weak keepers (4.10).
+    * SET, RESET and Q of the comparator latch at its decision, and the
+      latch nodes above: 2 fF wire estimates now load such nodes.
+    * The loop deck places time points 1 ns apart in the 30 ns after each
+      clock edge (source Vstep, connected to nothing of the IP), so that
+      no step crosses a logic edge whole. With the earlier cells it alone
+      did not help (stops at 130.9 us at tt, 148.4 us at ss_cold, 160.2 us
+      at ff_hot); with the new cells it is kept. Full runs with it took
+      11.7 s (ff_hot) and 12.1 s (ss_cold) of CPU a cycle, against about
+      9 s at tt without it (4.6).
+
+    With all of these, runs of the loop bench through signoff sim
+    converted to the end at ss_cold (count 188, count_err 0.71,
+    1.51 uA, 3343 s of CPU) and ff_hot (count 166, count_err 1.12,
+    2.92 uA, 3239 s), and the two CAL state runs at tt converted to their
+    balance (32 of 64). The main conversion at tt still stopped, at
+    95.7 us, and three state runs at 80.1 to 189.5 us. These runs used
+    the cells just before two later changes: the gate of 4.10 that shuts
+    the master latch in reset, and the removal of the in-cell wire
+    estimates on Q and CHB, which the top level already carries. So the
+    stops are fewer but not removed: one divergence ends a run. This is
+    the third recorded attempt at loop_tt; the stops of the CI run are in
+    signoff/pending.
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow
@@ -214,3 +228,29 @@ simulations in ngspice with the kit's models.
     the latch formed by the two non-overlap gates, while every subset of
     the generator converged. CLK starts low, so the bench gives the
     solver the phase 2 state as a hint (.nodeset).
+
+4.9 Long-channel delay stages drove their outputs past the rails
+    The L = 2 um lag stages and L = 4 um slow stages had gate charges of
+    several fF against a few fF on their outputs, so each input edge
+    coupled into the output before the stage turned. V1 reached 1.51 V
+    with VDDA at 1.2 V, and F1D dipped to -0.17 V. Every delay stage is now
+    a current-starved inverter: a minimum-length switching pair, always-on
+    long devices that set the ramp current, and a MIM load. The slow stages
+    starve only the edge that must be late. The phase bench gives a gap of
+    2.25 to 3.75 ns, a top-plate lead of 1.81 to 3.05 ns and P1D 11.6 to
+    18.9 ns after CLK over the three corners (schematic).
+
+4.10 Chopper latches left free while the supply ramps
+    During the supply ramp the phase lines sit near mid-rail, and the
+    master latch of the chopper toggle, which RST did not reach, formed a
+    free loop through two half-on transmission gates. At ss_cold the loop
+    transient stopped in it at VDDA near 0.55 V. Both latches now take RST
+    through a NOR, and a weak keeper replaces the clocked feedback gate,
+    so no clocked gate fights the loop at a phase edge. The slave takes
+    the master through a full inverter, because two keepers joined by the
+    slave's gate only share charge. RST also shuts the master's gate:
+    without that, the slave's reset level fought the master's keeper in
+    every phase 2 of reset, and the generator drew 5.1 uA at ss_cold and
+    7.1 uA at ff_hot with RST high in phase 2 (phase bench deck). With the
+    gate shut it draws 0.3 nA and 0.12 uA there (operating points). The
+    generator has 166 transistors, 16 more than before (phase-budget).

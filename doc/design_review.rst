@@ -79,8 +79,8 @@ main conversion runs in the ``loop`` bench.
      - can time out loop rows
      - 16 cycles timed first; only the needed nodes saved; the state
        cases run in their own bench, in parallel processes at tt. The
-       phase logic has 148 transistors and two edge windows a cycle
-       (design notes 4.2 and 4.6).
+       phase logic has 166 transistors and two edge windows a cycle
+       (design notes 4.2, 4.6 and 4.10).
      - ``loop`` bench prints cpu_s; about 9 s of CPU a cycle with 20 ns
        steps under full load, so a conversion would need about 40 min
        (pending loop-cpu); the conversion does not yet run to its end
@@ -161,15 +161,18 @@ subject of the present work; C3 to C5 are open and listed in
      - The whole-loop transient stops with "timestep too small" after 27 to
        250 us, in every state and at every corner.
      - blocks loop rows
-     - 10 fF from every node (cshunt) in the loop deck, its effect measured
-       in design note 4.1; the phase generator of design note 4.2.
+     - Cause traced (design note 4.1): one Newton step runs a small logic
+       node past a rail, the MOSFET model has no voltage limiting, the
+       iterates turn NaN and ngspice retries from them. Delay stages,
+       latch reset, keepers and wire estimates removed the nodes that
+       started it so far (notes 4.9 and 4.10); the stops remain (open).
      - ``loop`` bench at tt, ss_cold and ff_hot and ``states`` bench at tt
        in the CI run (rows loop_tt, loop, loop_states).
    * - C2
      - 8 to 28 s of CPU a cycle: one conversion costs 0.7 to 2.2 CPU-hours.
      - blocks CI
-     - Gate-delay phase generator (148 transistors, two edge windows a
-       cycle), trtol = 100 (design note 4.6).
+     - Phase generator with two edge windows a cycle (166 transistors),
+       trtol = 100 (design note 4.6).
      - ``loop`` bench prints cpu_s; ``make main`` times the conversion.
    * - C3
      - VBE1 does not settle at ss_cold at the end codes.
@@ -233,3 +236,77 @@ makes a count wrong; the rows below are its findings.
      - minor
      - Listed.
      - Pending (``phase-budget``).
+
+4. Review of the delay-stage and latch rework
+---------------------------------------------
+
+The rework of design notes 4.9 and 4.10 changes how the phase generator
+makes its delays and holds the chopper state. One reviewer who had no part
+in it read the change against the plan and the ngspice source, and ran the
+phase bench at ss_cold and a copy of its deck at ff_hot. It found no case
+that makes a count wrong; the rows below are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Q1
+     - With RST high in phase 2 the master's gate drove the slave's reset
+       level against the master's keeper: 5.1 uA at ss_cold, 7.1 uA at
+       ff_hot, also while idle with the clock stopped low.
+     - supply current in reset and idle
+     - RST shuts the master's gate (NOR with P2B); 0.3 nA and 0.12 uA
+       now (design note 4.10).
+     - Operating point of the phase bench deck at ss_cold and ff_hot
+       (hand run); no row yet.
+   * - Q2
+     - Time points forced after each clock edge add 60 to 250 points a
+       cycle and can move a count that sits on a decision edge.
+     - can time out loop rows
+     - Kept: with the new cells, runs with them converted to the end at
+       ss_cold and ff_hot (design note 4.1). The cost, about 30 % more CPU
+       a cycle, is listed (loop-cpu).
+     - ``loop`` bench prints cpu_s.
+   * - Q3
+     - The forced time points were written at four digits, 25 ps off the
+       clock's own corners.
+     - minor
+     - Written at twelve digits now.
+     - ``loop`` bench.
+   * - Q4
+     - The forced time points do not cover the RST release.
+     - minor
+     - None: the RST source's own corners place time points there.
+     - ``loop`` and ``states`` benches.
+   * - Q5
+     - Design note 4.1 did not carry the diagnosis, and the pending list
+       called the stop open without the runs of the change.
+     - minor (docs)
+     - Note 4.1 rewritten with the diagnosis and the runs; pending updated
+       from the CI run.
+     - ``signoff/pending``.
+   * - Q6
+     - The rework adds transistors and MIM loads, puts kulon_phase over the
+       plan's 150 transistors, and the lead now spans 1.81 to 3.05 ns.
+     - minor
+     - Documents updated with the corner figures; the count is listed.
+     - ``phase`` bench (rows phase_gap, phase_early); pending
+       ``phase-budget``.
+   * - Q7
+     - The comparator's wire comment gave the wrong length, and Q and CHB
+       had their wire counted in the cell and at the top level.
+     - minor (comments)
+     - Comment removed, the in-cell caps on Q and CHB dropped.
+     - None needed.
+   * - Q8
+     - The keepers' L = 1 um gates can kick charge onto MA and SA at RST
+       edges (not measured).
+     - minor
+     - None yet: the keepers are small (0.15 um wide) against 2 fF and
+       the latch inputs; listed.
+     - Pending (``Q8``).

@@ -32,7 +32,14 @@ proc loop::deck {name options} {
     if {[info exists env(KULON_RELTOL)]} {
         set fine ".option reltol=[kulon::number $env(KULON_RELTOL) KULON_RELTOL]"
     }
-    set map [list @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
+    set comb {}
+    foreach edge [list 0.0 [expr {$tclk / 2}]] {
+        for {set k 0} {$k <= 30} {incr k} {
+            lappend comb [format "%.12e 0" [expr {$edge + $k * 1e-9}]]
+        }
+    }
+    lappend comb "$tclk 0"
+    set map [list @COMB@ [join $comb " "] @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
                  @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @CURRENT@ [dict get $options current] @TCLK@ $tclk \
                  @TRST@ $trst @TRST2@ [expr {$trst + 5e-9}] \
@@ -44,10 +51,14 @@ proc loop::deck {name options} {
 .include @ROOT@/spice/kulon_adc.spice
 * Time steps of the whole loop (design notes 4.1 and 4.6). The count rests
 * on settled charge, which gear integration conserves at any step, so the
-* truncation tolerance is loose (trtol 100); the step is held to 20 ns,
-* because with 40 ns steps the run stopped with "timestep too small" at a
-* clock edge sooner (the stop is not cured, see design note 4.1).
+* truncation tolerance is loose (trtol 100) and the step is at most 20 ns.
 .option trtol=100
+* Vstep places time points 1 ns apart in the 30 ns after each clock edge,
+* where the phase logic and comparator switch, so that no step crosses a
+* logic edge whole; it is connected to nothing of the IP. A Newton step
+* that sends a node past a rail can end the run (design note 4.1).
+Vstep step  0     PWL(@COMB@) r=0 td={3.5*@TCLK@}
+Rstep step  0     1k
 @FINE@
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the

@@ -50,5 +50,8 @@ CwXN    XN    VSSA  0.3f
 CwOUTP  OUTP  VSSA  0.5f
 CwOUTN  OUTN  VSSA  0.5f
 CwTAIL  TAIL  VSSA  0.3f
+CwSET   SET   VSSA  2f
+CwRESET RESET VSSA  2f
+CwQB    QB    VSSA  2f
 
 .ends kulon_comp

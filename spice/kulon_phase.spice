@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * kulon_phase.spice  Phase generator, chopper toggle and switch decode
 * ----------------------------------------------------------------------------
-* Static CMOS. Every edge of a cycle follows CLK within about 20 ns through
-* gate delays alone, so the edges of one clock edge fall into one window of
-* the loop transient instead of six.
+* Static CMOS with current-starved delay stages. Every edge of a cycle
+* follows CLK within about 20 ns, so the edges of one clock edge fall into
+* one window of the loop transient instead of six.
 
 * ---- gates ------------------------------------------------------------------
 * junction areas for 0.34 um diffusions; wider devices scale as w
@@ -19,17 +19,47 @@ XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u p
 XMP  Y  A  VDDA VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends kulon_phase_drv
 
-* delay stage: L = 2 um, about 1 ns into the next gate
+* latch keeper: W/L = 0.15/1 um, a few uA, so that a transmission gate
+* overrides it within a fraction of a ns
+.subckt kulon_phase_keep A Y VDDA VSSA
+XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends kulon_phase_keep
+* delay stage: current-starved inverter, about 1.3 ns into the next gate.
+* The switching pair is at minimum length, so the input sees about 1 fF and
+* its edge does not couple into Y. A stage of L = 2 um gates in its place
+* coupled the input edge into Y through its large gate charge and drove Y
+* past the rails, where the loop transient lost Newton convergence (design
+* note 4.1). The always-on long devices set the ramp current into the MIM
+* load, so Y ramps between the rails without overshoot.
 .subckt kulon_phase_lag A Y VDDA VSSA
-XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.3u  l=2u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN  Y  A    NS   VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP  Y  A    PS   VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* W/L = 0.15/2: a few uA at full gate drive
+XMNS NS VDDA VSSA VSSA sg13_lv_nmos w=0.15u l=2u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPS PS VSSA VDDA VDDA sg13_lv_pmos w=0.3u  l=2u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 2 x 2 um MIM, about 6 fF: with the next gate, 1.3 ns to mid-rail
+XC   Y  VSSA cap_cmim w=2u l=2u
 .ends kulon_phase_lag
-
-* slow stage: L = 4 um, several ns into the next gate
-.subckt kulon_phase_slow A Y VDDA VSSA
-XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=4u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.3u  l=4u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends kulon_phase_slow
+* slow falling edge: current-starved pull-down only, the rising edge is a
+* plain gate delay; several ns into the next gate
+.subckt kulon_phase_slowfall A Y VDDA VSSA
+XMN  Y  A    NS   VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP  Y  A    VDDA VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* W/L = 0.15/4u: about 1 uA into the MIM load
+XMNS NS VDDA VSSA VSSA sg13_lv_nmos w=0.15u l=4u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 3 x 3 um MIM, about 13 fF
+XC   Y  VSSA cap_cmim w=3u l=3u
+.ends kulon_phase_slowfall
+* slow rising edge: current-starved pull-up only
+.subckt kulon_phase_slowrise A Y VDDA VSSA
+XMN  Y  A    VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP  Y  A    PS   VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* W/L = 0.3/4u
+XMPS PS VSSA VDDA VDDA sg13_lv_pmos w=0.3u  l=4u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 3 x 3 um MIM, about 13 fF
+XC   Y  VSSA cap_cmim w=3u l=3u
+.ends kulon_phase_slowrise
 
 .subckt kulon_phase_nor2 A B Y VDDA VSSA
 XMNA Y  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -89,8 +119,8 @@ Xe2b   P2E   P2EB   VDDA VSSA         kulon_phase_drv
 Xs1    P1B   RST    STB  VDDA VSSA    kulon_phase_nor2
 
 * DAC phase: phase 1 once the comparator has had time to decide
-Xv1    P1    V1     VDDA VSSA         kulon_phase_slow
-Xv2    V1    DV     VDDA VSSA         kulon_phase_slow
+Xv1    P1    V1     VDDA VSSA         kulon_phase_slowfall
+Xv2    V1    DV     VDDA VSSA         kulon_phase_slowrise
 Xpd    P1    DV     P1DB VDDA VSSA    kulon_phase_nand2
 Xpdi   P1DB  P1D    VDDA VSSA         kulon_phase_inv
 
@@ -123,15 +153,23 @@ Xb0c   R1B   B0B    POLB POL VDDA VSSA kulon_phase_tg
 Xb0d   R2B   B0B    POL  POLB VDDA VSSA kulon_phase_tg
 
 * chopper toggle: master latch open in phase 2, slave in phase 1, so the
-* two are never open together and the chopper flips once, early in phase 1
-Xma    SAB   MA     P2   P2B  VDDA VSSA kulon_phase_tg
-Xmi    MA    MAB    VDDA VSSA         kulon_phase_inv
-Xmk    MAB   MAK    VDDA VSSA         kulon_phase_inv
-Xmf    MAK   MA     P2B  P2   VDDA VSSA kulon_phase_tg
-Xsa    MA    SA     P1   P1B  VDDA VSSA kulon_phase_tg
+* two are never open together and the chopper flips once, early in phase 1.
+* Each latch is a transmission gate into a NOR with RST and a weak keeper
+* back onto its input, so no clocked gate fights a latch loop at a phase
+* edge, and RST breaks both loops while the supply ramps (design note
+* 4.10). RST also shuts the master's gate, which would otherwise drive the
+* slave's reset level against the master's keeper in every phase 2.
+Xmg    P2B   RST   P2M  VDDA VSSA    kulon_phase_nor2
+Xmgi   P2M   P2MB   VDDA VSSA         kulon_phase_inv
+Xma    SAB   MA     P2M  P2MB VDDA VSSA kulon_phase_tg
+Xmi    MA    RST   MAB  VDDA VSSA    kulon_phase_nor2
+Xmk    MAB   MA     VDDA VSSA         kulon_phase_keep
+* the slave takes the master through a full inverter: two keepers alone
+* would only share charge when Xsa opens
+Xmd    MAB   MAK    VDDA VSSA         kulon_phase_inv
+Xsa    MAK   SA     P1   P1B  VDDA VSSA kulon_phase_tg
 Xsn    SA    RST    SAB  VDDA VSSA    kulon_phase_nor2
-Xsk    SAB   SAK    VDDA VSSA         kulon_phase_inv
-Xsf    SAK   SA     P1B  P1   VDDA VSSA kulon_phase_tg
+Xsk    SAB   SA     VDDA VSSA         kulon_phase_keep
 * RST holds SAB low: CH = 0
 Xch1   SAB   CHB    VDDA VSSA         kulon_phase_drv
 Xch2   CHB   CH     VDDA VSSA         kulon_phase_drv
@@ -159,6 +197,18 @@ Xenp   SX2   ENP    CALB CAL  VDDA VSSA kulon_phase_tg
 XMnp0  ENP   CAL    VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire estimates of the internal lines
+Cw_clkb  CLKB  VSSA  2f
+Cw_clki  CLKI  VSSA  2f
+Cw_f1    F1    VSSA  2f
+Cw_f2    F2    VSSA  2f
+Cw_e1b   E1B   VSSA  2f
+Cw_e2b   E2B   VSSA  2f
+Cw_ma    MA    VSSA  2f
+Cw_mab   MAB   VSSA  2f
+Cw_mak   MAK   VSSA  2f
+Cw_p2m   P2M   VSSA  2f
+Cw_sa    SA    VSSA  2f
+Cw_sab   SAB   VSSA  2f
 Cw_p1d   P1D   VSSA  3f
 Cw_p1db  P1DB  VSSA  3f
 Cw_d     D     VSSA  4f

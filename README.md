@@ -38,7 +38,7 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
 | kulon_ref | 1:8 npn13G2 pair (eight separate unit devices) at 80 nA each: VBE1, VBE8 |
 | kulon_ota | fully differential folded cascode, NMOS input, switched-capacitor CMFB, makes VCMI |
 | kulon_comp | StrongARM comparator with SR latch, which holds the decision d for BIT and the DAC |
-| kulon_phase | non-overlapping phases from gate delays, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode; 148 transistors |
+| kulon_phase | non-overlapping phases from gate delays, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode; 166 transistors |
 | kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), choppers, C_I = 0.5 pF, T-switch reset |
 | kulon_adc | top level with wire estimates (not a listed leaf) |
 
