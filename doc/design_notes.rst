@@ -240,7 +240,7 @@ simulations in ngspice with the kit's models.
     2.25 to 3.75 ns, a top-plate lead of 1.81 to 3.05 ns and P1D 11.6 to
     18.9 ns after CLK over the three corners (schematic).
 
-4.10 Chopper latches left free while the supply ramps
+4.10 Latches left free while the supply ramps
     During the supply ramp the phase lines sit near mid-rail, and the
     master latch of the chopper toggle, which RST did not reach, formed a
     free loop through two half-on transmission gates. At ss_cold the loop
@@ -254,3 +254,14 @@ simulations in ngspice with the kit's models.
     7.1 uA at ff_hot with RST high in phase 2 (phase bench deck). With the
     gate shut it draws 0.3 nA and 0.12 uA there (operating points). The
     generator has 166 transistors, 16 more than before (phase-budget).
+
+    With the chopper latches reset, the CI run of this tree still stopped
+    in the ss_cold supply ramp, at 4.59 us: the DAC and bank selects
+    follow D and DB from the comparator's set-reset latch, which nothing
+    sets while the strobe is held off, and the lines they switch ran away
+    first. Holding DB low in RST through a NOR fixes the selects until the
+    first decision; a copy of that deck with the change ran through the
+    ramp and the first seven clock cycles, and the phase bench still met
+    its rows at every corner. The change is not in this tree: it alters
+    the time steps of every loop run, and the corner rows are closed in
+    their own work (pending ramp-select).
