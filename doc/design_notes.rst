@@ -169,9 +169,17 @@ simulations in ngspice with the kit's models.
     the cells just before two later changes: the gate of 4.10 that shuts
     the master latch in reset, and the removal of the in-cell wire
     estimates on Q and CHB, which the top level already carries. So the
-    stops are fewer but not removed: one divergence ends a run. This is
-    the third recorded attempt at loop_tt; the stops of the CI run are in
-    signoff/pending.
+    stops are fewer but not removed: one divergence ends a run. In the
+    CI run of the previous tree, whose circuits and decks are those of
+    this one, the main conversion at tt ran without a stop to 1072.3 us
+    of 1082 us, where the bench's 50-minute limit ended it; ss_cold
+    stopped in the supply ramp at 4.59 us (4.10), ff_hot at
+    109.4 us, and of the state runs only ctat_plus stopped, at 87.9 us.
+    The present tree's CI run repeats these runs step for step (ngspice is
+    deterministic), but each run took 15 to 24 % more CPU, and with a
+    55-minute limit the conversion at tt reached 1002.8 us. This is the
+    third recorded attempt at loop_tt: the row stays open, now for the
+    CPU time of the conversion (loop-cpu).
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow

@@ -81,10 +81,9 @@ main conversion runs in the ``loop`` bench.
        cases run in their own bench, in parallel processes at tt. The
        phase logic has 166 transistors and two edge windows a cycle
        (design notes 4.2, 4.6 and 4.10).
-     - ``loop`` bench prints cpu_s; about 9 s of CPU a cycle with 20 ns
-       steps under full load, so a conversion would need about 40 min
-       (pending loop-cpu); the conversion does not yet run to its end
-       (pending loop_tt).
+     - ``loop`` bench prints cpu_s; 11 to 12 s of CPU a cycle, so a
+       conversion takes 51 to 60 min and ends at the bench's limit in CI
+       (pending loop-cpu and loop_tt).
    * - R8
      - OTA phase margin benched in phi2 alone; phi1 hold and reset have a
        higher feedback factor.

@@ -38,7 +38,7 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
 | kulon_ref | 1:8 npn13G2 pair (eight separate unit devices) at 80 nA each: VBE1, VBE8 |
 | kulon_ota | fully differential folded cascode, NMOS input, switched-capacitor CMFB, makes VCMI |
 | kulon_comp | StrongARM comparator with SR latch, which holds the decision d for BIT and the DAC |
-| kulon_phase | non-overlapping phases from gate delays, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode; 166 transistors |
+| kulon_phase | non-overlapping phases from current-starved delay stages, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode; 166 transistors |
 | kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), choppers, C_I = 0.5 pF, T-switch reset |
 | kulon_adc | top level with wire estimates (not a listed leaf) |
 
@@ -62,9 +62,10 @@ Nothing here comes from the model or from an extracted layout yet.
 | cmfb_pm | >= 45 deg | 80.97 deg (worst, ss_cold), 83.49 deg (best) | all | signoff run, ota bench | met |
 | bias_startup, worst of supply ramp and dead state | <= 500 us | 53.5 us (worst, ss_cold), 31.0 us (best) | all | signoff run, bias bench | met |
 | core_startup (drawn core) | <= 500 us | met on the schematic only | all | signoff run signoff/core.toml | pending: the core is not drawn |
-| phase_decode, phase_gap, phase_early (project rows) | 0 errors, >= 1 ns, >= 1 ns | 0 errors; gap 2.62 ns and lead 2.59 ns (worst, ff_hot) | all | signoff run, phase bench | met |
-| loop_tt, loop, supply_current | 2 counts, 4 uA | no value: the main conversion stops with "timestep too small" at 349.6 us of 1082 us (tt), 13.7 us (ss_cold) and 238.3 us (ff_hot) | all | signoff run, loop bench | pending (design note 4.1) |
-| loop_states (project row) | 2 counts | no value: the five state runs stop between 72.3 and 240.2 us | tt | signoff run, states bench | pending |
+| phase_decode, phase_gap, phase_early (project rows) | 0 errors, >= 1 ns, >= 1 ns | 0 errors; gap 2.25 ns and lead 1.81 ns (worst, ff_hot) | all | signoff run, phase bench | met |
+| loop_tt, supply_current | 2 counts, 4 uA | no value: the main conversion runs without a stop but does not finish within the bench's 55-minute limit (it reached 1002.8 us of 1082 us) | tt | signoff run, loop bench | pending (loop-cpu, design note 4.1) |
+| loop (all corners) | 2 counts | no value at ss_cold and ff_hot: the runs stop with "timestep too small" at 4.59 us (supply ramp) and 109.4 us | all | signoff run, loop bench | pending (design notes 4.1, 4.10) |
+| loop_states (project row) | 2 counts | no value: ctat_plus stops at 87.9 us; the other four runs converted, within 0.86 (ctat_minus, count 91 of 128), 1.26 (slc, 42 of 128) and 0.00 counts (cal_slc0 and cal_slc1, 32 of 64) of their balance, worked out from the run's records with the bench's own balance | tt | signoff run, states bench | pending |
 | gain_error, offset_cal, inl, dr, model_agree | see lock | not built | | | pending |
 | logic_bench, logic_reset, flow_* | see lock | not built | | | pending |
 
@@ -76,10 +77,11 @@ Other figures of the first cut, from single bench runs:
 | code nearest 3500 ppm/C | TB = 0 (CTAT off), 3494 ppm/C; largest TC step between codes 15.9 ppm/C | tc bench, tt |
 | OTA A0, phi2 crossover, VDDA current | 78.5 dB, 1.79 MHz, 1.53 uA | ota bench, tt |
 | VCMI | 0.545 V | ota bench, tt |
-| comparator offset, decision time at 1 mV, current | 0.00 mV, 1.9 ns, 0.018 uA | comp bench, tt (no mismatch) |
-| phase non-overlap gap, top-plate lead, CLK to P1D, current | 2.79 ns, 2.72 ns, 13.3 ns, 0.18 uA | phase bench, `signoff sim ... phase --corner tt` |
-| phase current at ss_cold and ff_hot | 0.16 uA, 0.34 uA | phase bench at those corners |
+| comparator offset, decision time at 1 mV, current | 0.00 mV, 2.0 ns, 0.019 uA | comp bench, tt (no mismatch) |
+| phase non-overlap gap, top-plate lead, CLK to P1D, current | 2.90 ns, 2.35 ns, 14.6 ns, 0.19 uA | phase bench, `signoff sim ... phase --corner tt` |
+| phase current at ss_cold and ff_hot | 0.17 uA, 0.36 uA | phase bench at those corners |
 | whole-loop cost | about 2200 Newton iterations a cycle over 445 PSP devices (16 cycles, tt, default tolerances); 1340 at trtol 100 | loop deck runs outside CI (design note 4.6) |
+| whole conversions at ss_cold and ff_hot | count 188 and 166, count_err 0.71 and 1.12 counts, 1.51 and 2.92 uA, 3343 and 3239 s of CPU | loop bench, `signoff sim ... loop --corner ss_cold` and `ff_hot`, before the last two cell changes of design note 4.1 |
 
 ## 3. Set-up and use
 
@@ -92,11 +94,11 @@ the kit.
     make check    # the script tests; .ci/run calls this, then signs off
 
 `make main` runs the 256-cycle conversion of the loop bench at tt and
-prints its count, count error, supply current and CPU time; today it stops
-before the count ends, with "timestep too small" at 349.6 us (design note
-4.1). `make states` runs the five state cases at tt. `make loop-fine` runs
+prints its count, count error, supply current and CPU time; it takes
+about 51 to 60 minutes of CPU, so in CI it ends at the bench's limit
+(design note 4.1). `make states` runs the five state cases at tt. `make loop-fine` runs
 the same conversion with a Newton tolerance of 1e-5, about 70 minutes on
-one core, which is too long for CI; run outside CI, it stopped at 826.2 us
+one core, which is too long for CI; run outside CI with the earlier cells, it stopped at 826.2 us
 (design note 4.1).
 `make BENCH-CORNER` (for example `make ota-ss_cold`) runs one bench at one
 corner through `signoff sim`. `bash .ci/run` is what CI runs: the tests,
