@@ -20,33 +20,33 @@ RSUPB   SUPB    VDDA_B   10
 VIBA    VDDA_A  VBIAS_A  0
 VIRA    VDDA_A  VREF_A   0
 XBIASA  VBIAS_A 0  PB_A PBC_A IOTA_A         kulon_bias
-XREFA   VREF_A  0  PB_A PBC_A VBE1_A VBE8_A  kulon_ref
+XREFA   VREF_A  0  PB_A PBC_A VBE1_A VBE8_A VBEC_A  kulon_ref
 VIOA    IOTA_A  IBIAS_A  0
 * OTA bias input stand-in: diode-connected NMOS, 0.3 to 0.6 V
 XMOA    IBIAS_A IBIAS_A 0 0  sg13_lv_nmos  w=0.3u  l=20u  ng=1  as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 * switched capacitors of the SC network, held on the reference nodes
 XCAA    VBE1_A  0  cap_cmim  w=14u   l=14u
-XCBA    VBE1_A  0  cap_cmim  w=6.4u  l=6.4u
+XCBA    VBEC_A  0  cap_cmim  w=6.4u  l=6.4u
 XC8A    VBE8_A  0  cap_cmim  w=14u   l=14u
 
 * copy B, dead state
 VIBB    VDDA_B  VBIAS_B  0
 VIRB    VDDA_B  VREF_B   0
 XBIASB  VBIAS_B 0  PB_B PBC_B IOTA_B         kulon_bias
-XREFB   VREF_B  0  PB_B PBC_B VBE1_B VBE8_B  kulon_ref
+XREFB   VREF_B  0  PB_B PBC_B VBE1_B VBE8_B VBEC_B  kulon_ref
 VIOB    IOTA_B  IBIAS_B  0
 * OTA bias input stand-in: diode-connected NMOS, 0.3 to 0.6 V
 XMOB    IBIAS_B IBIAS_B 0 0  sg13_lv_nmos  w=0.3u  l=20u  ng=1  as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XCAB    VBE1_B  0  cap_cmim  w=14u   l=14u
-XCBB    VBE1_B  0  cap_cmim  w=6.4u  l=6.4u
+XCBB    VBEC_B  0  cap_cmim  w=6.4u  l=6.4u
 XC8B    VBE8_B  0  cap_cmim  w=14u   l=14u
 
 * dead state of copy B
 .ic v(SUPB)={vdd} v(VDDA_B)={vdd} v(VBIAS_B)={vdd} v(VREF_B)={vdd}
 +   v(PB_B)={vdd} v(PBC_B)={vdd}
 +   v(xbiasb.x1)={vdd} v(xbiasb.x2)={vdd} v(xbiasb.x3)={vdd}
-+   v(xrefb.xa)={vdd} v(xrefb.xb)={vdd}
-+   v(xbiasb.vb)=0 v(xbiasb.e2)=0 v(VBE1_B)=0 v(VBE8_B)=0
++   v(xrefb.xa)={vdd} v(xrefb.xb)={vdd} v(xrefb.xc)={vdd}
++   v(xbiasb.vb)=0 v(xbiasb.e2)=0 v(VBE1_B)=0 v(VBE8_B)=0 v(VBEC_B)=0
 
 .save i(VIBA) i(VIRA) i(VIOA) i(VIBB) i(VIRB) i(VIOB)
 
@@ -86,7 +86,7 @@ end
 
 * currents of copy A at the end, iref_na per reference leg
 let iota_na = ioa_end * 1e9
-let iref_na = ira_end * 0.5e9
+let iref_na = ira_end * 1e9 / 3
 let i_core_ua = (iba_end - ioa_end) * 1e6
 
 print start_us start_fast_us start_slow_us iota_na iref_na i_core_ua

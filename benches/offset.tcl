@@ -1,43 +1,96 @@
 # ----------------------------------------------------------------------------
-# offset.tcl  Loop input offset of one mismatch sample, transistors
+# offset.tcl  Loop and block offsets of one mismatch sample
 # ----------------------------------------------------------------------------
-# signoff command bench, one run per mismatch sample. kulon_adc converts 0 A
-# for 32 cycles in normal mode (no SLC, no calibration); the input offset is
-# the charge balance closed with the residue left on the integrating
-# capacitors, so it resolves far below one LSB.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
-source [file join $root scripts loop.tcl]
+source [file join $root scripts offset.tcl]
 
 kulon::require_env offset {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
 
-# even count: both ends in the same chopper state
-set cycles 32
-set code {ta 16 tb 0 pol 0}
+# The integrator runs at zero input with the DAC pattern that the loop itself
+# holds there: d alternates, starting from the comparator's decision on the
+# state that the reset leaves, so the chopper runs in step with d. The run
+# counts only if the comparator's own decisions follow that pattern. With
+# equal ones and zeros the change of C_I's charge over the run, referred to
+# the input through C_S and C_I, is the loop's offset before calibration.
+set options [dict create current 0.0 ta 16 tb 0 resets $offset::resets \
+                 cycles $offset::cycles]
 
 if {[catch {
-    set carea  [kulon::header_carea $env(SIGNOFF_HEADER)]
-    set caps   [kulon::subckt_caps $env(SIGNOFF_NETLIST) kulon_sc $carea]
-    set design [kulon::sc_design $caps [dict get $code ta] [dict get $code tb]]
+    set carea  [kulon::header_carea $header]
+    set caps   [kulon::subckt_caps $netlist kulon_sc $carea]
+    set design [kulon::sc_design $caps [dict get $options ta] [dict get $options tb]]
     set lambda [kulon::sc_lambda $design]
     set ca [expr {([dict get $design p ca] + [dict get $design n ca]) / 2.0}]
     set cs [expr {([dict get $design p cs] + [dict get $design n cs]) / 2.0}]
     set ci [expr {([lindex [dict get $caps xcip] 0] + [lindex [dict get $caps xcin] 0]) / 2.0}]
+    set vdd $env(SIGNOFF_VDD)
 
-    set options [dict merge $code [dict create cal 0 slc 0 vin 0.0 current 0.0 cycles $cycles]]
-    set run [dict get [loop::convert $env(SIGNOFF_DIR) [dict create zero $options]] zero]
+    # ---- operating point ---------------------------------------------------
+    kulon::ngspice $dir bias.sp [offset::bias_deck bias $header $netlist]
+    set hints [offset::nodeset [file join $dir bias.op]]
+    kulon::ngspice $dir start.sp \
+        [offset::drift_deck start [dict merge $options {pattern {1 0}}] $header $netlist $vdd $hints ""]
+    set cmp [offset::printed [file join $dir start.cmp] v(xota.cmp)]
+    set cm [expr {([offset::printed [file join $dir start.int] v(intp)]
+                   + [offset::printed [file join $dir start.int] v(intn)]) / 2.0}]
+    set cpu [expr {[offset::cpu [file join $dir bias.log]] + [offset::cpu [file join $dir start.log]]}]
 
-    set dvbe [expr {[dict get $run vbe1] - [dict get $run vbe8]}]
-    set vref [kulon::vref $dvbe [dict get $run vbe1] $lambda [dict get $code pol]]
-    set vin  [kulon::residue_input [dict get $run dvci] [dict get $run count] $cycles \
-                  $ca $cs $vref $ci]
-    set offset [expr {$vin - [dict get $run vs]}]
+    # ---- comparator --------------------------------------------------------
+    # a coarse ramp over +-20 mV, then a fine one about its threshold, at the
+    # integrator's output common mode
+    set centre 0.0
+    foreach {name span steps} {coarse 40e-3 40 fine 2e-3 40} {
+        kulon::ngspice $dir $name.sp [offset::comp_deck $name $header $netlist \
+                                          $cm $centre $span $steps]
+        lassign [offset::comp_decisions [file join $dir $name.dat] $steps $vdd] inputs bits
+        lassign [offset::threshold $inputs $bits] centre hysteresis
+        set cpu [expr {$cpu + [offset::cpu [file join $dir $name.log]]}]
+    }
+
+    # ---- integrator drift --------------------------------------------------
+    # A comparator whose offset lies within a fraction of a mV of the reset
+    # state may decide either way: the other pattern is then tried.
+    set first [offset::loop_pattern $centre 0.0]
+    set run ""
+    foreach pattern [list $first [lreverse $first]] {
+        set trial [dict merge $options [dict create pattern $pattern]]
+        kulon::ngspice $dir drift.sp \
+            [offset::drift_deck drift $trial $header $netlist $vdd $hints $cmp]
+        set cpu [expr {$cpu + [offset::cpu [file join $dir drift.log]]}]
+        set figures [offset::drift_figures [file join $dir drift.dat] \
+                         [dict get $options resets] [dict get $options cycles] $vdd]
+        if {[offset::follows [dict get $figures decisions] $pattern]} {
+            set run $figures
+            break
+        }
+    }
+    if {$run eq ""} { error "the comparator follows neither DAC pattern" }
+    foreach name {coarse fine} {
+        if {[offset::draw [file join $dir $name.draw]] != [offset::draw [file join $dir drift.draw]]} {
+            error "the $name deck drew another comparator than the drift deck"
+        }
+    }
+
+    set cycles [dict get $options cycles]
+    set states [dict get $run states]
+    set vref [kulon::vref [dict get $run dvbe] 0.0 $lambda 0]
+    set precal [expr {[kulon::residue_input [expr {[lindex $states end] - [lindex $states 0]}] \
+                           [offset::ones $pattern $cycles] $cycles $ca $cs $vref $ci]
+                      - [dict get $run vs]}]
 } message]} {
     puts stderr "offset: $message"
     exit 1
 }
 
-puts [format "offset_precal_uv = %.3f" [expr {1e6 * $offset}]]
-puts [format "count_zero = %d" [dict get $run count]]
-puts [format "cpu_s = %.1f" [dict get $run cpu_s]]
+puts [format "offset_precal_uv = %.3f" [expr {1e6 * $precal}]]
+puts [format "ota_offset_uv = %.1f" [expr {1e6 * [dict get $run ota]}]]
+puts [format "comp_offset_mv = %.4f" [expr {1e3 * $centre}]]
+puts [format "comp_hysteresis_mv = %.4f" [expr {1e3 * $hysteresis}]]
+puts [format "pattern_first = %d" [lindex $pattern 0]]
+puts [format "step_mv = %.3f" [expr {1e3 * [offset::step $states]}]]
+puts [format "cpu_s = %.1f" $cpu]

@@ -1,6 +1,6 @@
-* Kulon-gauge OTA bench: loop gains in the integrator and supply current
+* Kulon-gauge OTA bench: loop gains in kulon_sc, phase 2 settling and supply current
 * ------------------------------------------------------------------
-* ota.sp  Loop gains, gain and current of kulon_ota
+* ota.sp  Loop gains, settling and current of kulon_ota in kulon_sc
 * ------------------------------------------------------------------
 
 * probe amplitudes, stepped by alterparam
@@ -16,24 +16,72 @@ Bptat  bref  0     I=100n*(temper+273.15)/300.15
 XMREF  bref  bref  vdda  vdda  sg13_lv_pmos w=2u l=4u
 
 * ------------------------------------------------------------------
+* Reference and input stand-ins
+* ------------------------------------------------------------------
+* VBE1 follows -1.6 mV/K and dVBE = 55 mV at 27 C, as kulon_ref gives them.
+* 10 kOhm stands for a settled reference, so that the settling figure
+* holds the integrator alone.
+* Input pins: 40 mV across the shunt at the corner's common mode, through
+* 50 Ohm of pad and wire.
+.subckt stimuli vbe1 vbe8 vbec vinp vinn
+Bvbe1  s1    0     V=0.600-1.6m*(temper-27)
+Bvbe8  s8    0     V=0.600-1.6m*(temper-27)-55m*(temper+273.15)/300.15
+Rvbe1  s1    vbe1  10k
+Rvbe8  s8    vbe8  10k
+Rvbec  s1    vbec  10k
+Vinp   sp    0     {vicm+20m}
+Vinn   sn    0     {vicm-20m}
+Rinp   sp    vinp  50
+Rinn   sn    vinn  50
+.ends stimuli
+
+* ------------------------------------------------------------------
+* Switches of kulon_sc around the OTA
+* ------------------------------------------------------------------
+* Copies of the chopper, reset and top-plate switches of kulon_sc, with its
+* sizes: four snapshots of the whole network would quadruple the transient's
+* device count. These widths must follow kulon_sc.
+.param wchop=2u wrst=0.3u wtop=1u
+
+.subckt tg a b on onb vdda w=0.3u
+XMN    a     on    b     0     sg13_lv_nmos w={w} l=0.13u as={w*0.34u} ad={w*0.34u} ps={2*w+0.68u} pd={2*w+0.68u}
+XMP    a     onb   b     vdda  sg13_lv_pmos w={w} l=0.13u as={w*0.34u} ad={w*0.34u} ps={2*w+0.68u} pd={2*w+0.68u}
+.ends tg
+
+* straight through while CH is low
+.subckt chopper xp xn yp yn ch chb vdda w=0.3u
+Xa     xp    yp    chb   ch    vdda  tg w={w}
+Xb     xp    yn    ch    chb   vdda  tg w={w}
+Xc     xn    yn    chb   ch    vdda  tg w={w}
+Xd     xn    yp    ch    chb   vdda  tg w={w}
+.ends chopper
+
+.subckt tswitch a b mid vcmi on onb vdda w=0.3u
+Xa     a     mid   on    onb   vdda  tg w={w}
+Xb     mid   b     on    onb   vdda  tg w={w}
+XMC    mid   onb   vcmi  0     sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends tswitch
+
+* ------------------------------------------------------------------
 * OTA in the integrator, one switch state
 * ------------------------------------------------------------------
-* phase=1: CMFB refresh capacitors on the outputs; phase=2: on VCMI and VBP.
-* load=1 hangs C_S + C_A + C_br on the summing nodes; reset=1 shorts C_I.
+* phase=1: tops on VCMI, CMFB refresh capacitors on the outputs; phase=2:
+* tops (C_S + C_A + C_br at TA = 31) on the summing nodes, refresh
+* capacitors on VCMI and VBP. reset=1 closes the T-switches. CH is low.
 * The SC-CMFB runs continuously through its sense capacitors, so the AC
 * snapshot of either phase holds the CM loop; both snapshots are evaluated.
-.subckt integrator vdda bref phase=1 load=0 reset=0
+.subckt integrator vdda bref phase=1 reset=0
 .param vp1={phase < 1.5 ? vdd : 0}
-.param vp2={phase < 1.5 ? 0 : vdd}
-.param rload={load > 0.5 ? 10k : 1e12}
-.param rreset={reset > 0.5 ? 10k : 1e12}
+.param vrs={reset > 0.5 ? vdd : 0}
 
 * bias and phases
 XMI    ibias bref  vdda  vdda  sg13_lv_pmos w=2u l=4u
 Vp1    p1    0     {vp1}
 Vp1b   p1b   0     {vdd-vp1}
-Vp2    p2    0     {vp2}
-Vp2b   p2b   0     {vdd-vp2}
+Vp2    p2    0     {vdd-vp1}
+Vp2b   p2b   0     {vp1}
+Vrs    rsti  0     {vrs}
+Vrsb   rstib 0     {vdd-vrs}
 
 * OTA as its two parts, so the bench reaches the CMFB node
 XC     vdda 0 inp inn outp outn ibias vcmi cmpa vbp             kulon_ota_core
@@ -46,101 +94,173 @@ Icm    0     cmpa  dc 0 ac {cmi}
 Ecm    cmdc  0     vol='v(vbp)+(v(outp)+v(outn))/2-v(vcmi)'
 Lcm    cmdc  cmpa  {lbig}
 
-* differential loop break at the OTA inputs
+* differential loop break between the input chopper and the OTA
 Vdp    inp   retp  dc 0 ac {dmv}
 Vdn    inn   retn  dc 0 ac {-dmv}
 Idp    0     inp   dc 0 ac {dmi}
 Idn    0     inn   dc 0 ac {-dmi}
 
-* output load: chopper and wire
-Cop    outp  0     20f
-Con    outn  0     20f
+* output chopper, C_I, reset, summing nodes, input chopper
+XCO    outp  outn  intp  intn  0 vdda vdda                    chopper w={wchop}
+XCIP   sxp   intn  cap_cmim w=18.2u l=18.2u
+XCIN   sxn   intp  cap_cmim w=18.2u l=18.2u
+XRP    sxp   intn  rmp   vcmi rsti rstib vdda                tswitch w={wrst}
+XRN    sxn   intp  rmn   vcmi rsti rstib vdda                tswitch w={wrst}
+XCI    sxp   sxn   retp  retn  0 vdda vdda                    chopper w={wchop}
+* C_I closed at DC: OUTN, INTN, C_I, SXP; OUTP, INTP, C_I, SXN
+LIp    intn  sxp   {lbig}
+LIn    intp  sxn   {lbig}
 
-* P side: OUTN, output chopper, C_I, summing node, input chopper, INP
-Rcop   outn  intp  15k
-Cintp  intp  0     15f
-CIp    intp  sump  0.5p
-LIp    intp  sump  {lbig}
-RIp    intp  sump  {rreset}
-Csump  sump  0     35f
-Rsp    sump  samp  {rload}
-Csamp  samp  0     0.65p
-Rcip   sump  retp  15k
-Cretp  retp  0     5f
+* top plates: on VCMI in phase 1, on the summing nodes in phase 2
+XTPR   tp    vcmi  p1 p1b vdda                                tg w={wtop}
+XTNR   tn    vcmi  p1 p1b vdda                                tg w={wtop}
+XTPT   tp    sxp   p2 p2b vdda                                tg w={wtop}
+XTNT   tn    sxn   p2 p2b vdda                                tg w={wtop}
+Csp    tp    0     0.65p
+Csn    tn    0     0.65p
 
-* N side
-Rcon   outp  intn  15k
-Cintn  intn  0     15f
-CIn    intn  sumn  0.5p
-LIn    intn  sumn  {lbig}
-RIn    intn  sumn  {rreset}
-Csumn  sumn  0     35f
-Rsn    sumn  samn  {rload}
-Csamn  samn  0     0.65p
-Rcin   sumn  retn  15k
-Cretn  retn  0     5f
+* comparator inputs, strobe low
+XQ     vdda 0 intn intp 0 q qb                                  kulon_comp
+
+* wire estimates of kulon_sc and between the blocks
+Cwtp   tp    0     10f
+Cwtn   tn    0     10f
+Cwxp   sxp   0     5f
+Cwxn   sxn   0     5f
+Cwsp   retp  0     4f
+Cwsn   retn  0     4f
+Cwop   outp  0     5f
+Cwon   outn  0     5f
+Cwip   intp  0     8f
+Cwin   intn  0     8f
+Cwvc   vcmi  0     15f
 .ends integrator
 
-Xphi1  vdda bref integrator phase=1 load=0 reset=0
-Xphi2  vdda bref integrator phase=2 load=1 reset=0
-Xrst1  vdda bref integrator phase=1 load=0 reset=1
-Xrst2  vdda bref integrator phase=2 load=0 reset=1
+Xphi1  vdda bref integrator phase=1 reset=0
+Xphi2  vdda bref integrator phase=2 reset=0
+Xrst1  vdda bref integrator phase=1 reset=1
+Xrst2  vdda bref integrator phase=2 reset=1
 
 * ------------------------------------------------------------------
-* Switched-capacitor integrator, four cycles
+* Phase 2 charge transfer in kulon_sc
 * ------------------------------------------------------------------
-* cycle 0 resets C_I; cycles 1 to 3 each move 19.5 fC a side
-.model switch sw vt={vdd/2} vh=0 ron=10k roff=1e12
+* Cycle 0 resets C_I, cycles 1 and 2 each move about 29 fC a side and
+* cycle 3 stretches its phase 2 to four times its length, so that the
+* integrator's settled value follows the point where P2E would fall.
+* d = 0 with VINP above VINN: input and reference charges add, the largest
+* step the loop can take.
+.param per=3.90625u half={per/2} gap=10n lead=5n edge=2n
+.param late=60n chop=20n long={4*half}
+.param tend={3*per+half+long}
 Vddt   vddt  0     {vdd}
-XMT    tbias bref  vdda  vdda  sg13_lv_pmos w=2u l=4u
+XMT    tbias bref  vddt  vddt  sg13_lv_pmos w=2u l=4u
+Xtst   tvbe1 tvbe8 tvbec tvinp tvinn                                 stimuli
 
-* phases, non-overlapping, through 1 kOhm
-* The run opens in phi1: with every CMFB switch open the refresh plates float at DC.
-Vc1    c1    0     pulse({vdd} 0 1.941u 2n 2n 1.97325u 3.90625u)
-Vc1b   c1b   0     pulse(0 {vdd} 1.941u 2n 2n 1.97325u 3.90625u)
-Vc2    c2    0     pulse(0 {vdd} 1.963u 2n 2n 1.929u 3.90625u)
-Vc2b   c2b   0     pulse({vdd} 0 1.963u 2n 2n 1.929u 3.90625u)
-Vrst   crst  0     pwl(0 {vdd} 3.9u {vdd} 3.902u 0)
-R1     c1    tp1   1k
-R1b    c1b   tp1b  1k
-R2     c2    tp2   1k
-R2b    c2b   tp2b  1k
+* phases: bottom phases P1, P2 with a 10 ns gap; top phases P1E, P2E inside
+* them by 5 ns; P1D 60 ns after P1; CH flips 20 ns into each phase 1 after
+* the reset; RST falls 30 ns before the end of cycle 0
+Vs1    s1    0     pwl(0 {vdd} {half-gap} {vdd} {half-gap+edge} 0
++                      {per} 0 {per+edge} {vdd} {per+half-gap} {vdd} {per+half-gap+edge} 0
++                      {2*per} 0 {2*per+edge} {vdd} {2*per+half-gap} {vdd} {2*per+half-gap+edge} 0
++                      {3*per} 0 {3*per+edge} {vdd} {3*per+half-gap} {vdd} {3*per+half-gap+edge} 0)
+Vs1b   s1b   0     pwl(0 0 {half-gap} 0 {half-gap+edge} {vdd}
++                      {per} {vdd} {per+edge} 0 {per+half-gap} 0 {per+half-gap+edge} {vdd}
++                      {2*per} {vdd} {2*per+edge} 0 {2*per+half-gap} 0 {2*per+half-gap+edge} {vdd}
++                      {3*per} {vdd} {3*per+edge} 0 {3*per+half-gap} 0 {3*per+half-gap+edge} {vdd})
+Vs1e   s1e   0     pwl(0 {vdd} {half-gap-lead-edge} {vdd} {half-gap-lead} 0
++                      {per+lead} 0 {per+lead+edge} {vdd} {per+half-gap-lead-edge} {vdd} {per+half-gap-lead} 0
++                      {2*per+lead} 0 {2*per+lead+edge} {vdd} {2*per+half-gap-lead-edge} {vdd} {2*per+half-gap-lead} 0
++                      {3*per+lead} 0 {3*per+lead+edge} {vdd} {3*per+half-gap-lead-edge} {vdd} {3*per+half-gap-lead} 0)
+Vs1eb  s1eb  0     pwl(0 0 {half-gap-lead-edge} 0 {half-gap-lead} {vdd}
++                      {per+lead} {vdd} {per+lead+edge} 0 {per+half-gap-lead-edge} 0 {per+half-gap-lead} {vdd}
++                      {2*per+lead} {vdd} {2*per+lead+edge} 0 {2*per+half-gap-lead-edge} 0 {2*per+half-gap-lead} {vdd}
++                      {3*per+lead} {vdd} {3*per+lead+edge} 0 {3*per+half-gap-lead-edge} 0 {3*per+half-gap-lead} {vdd})
+Vs1d   s1d   0     pwl(0 {vdd} {half-gap} {vdd} {half-gap+edge} 0
++                      {per+late} 0 {per+late+edge} {vdd} {per+half-gap} {vdd} {per+half-gap+edge} 0
++                      {2*per+late} 0 {2*per+late+edge} {vdd} {2*per+half-gap} {vdd} {2*per+half-gap+edge} 0
++                      {3*per+late} 0 {3*per+late+edge} {vdd} {3*per+half-gap} {vdd} {3*per+half-gap+edge} 0)
+Vs1db  s1db  0     pwl(0 0 {half-gap} 0 {half-gap+edge} {vdd}
++                      {per+late} {vdd} {per+late+edge} 0 {per+half-gap} 0 {per+half-gap+edge} {vdd}
++                      {2*per+late} {vdd} {2*per+late+edge} 0 {2*per+half-gap} 0 {2*per+half-gap+edge} {vdd}
++                      {3*per+late} {vdd} {3*per+late+edge} 0 {3*per+half-gap} 0 {3*per+half-gap+edge} {vdd})
+Vs2    s2    0     pwl(0 0 {half} 0 {half+edge} {vdd} {per-gap} {vdd} {per-gap+edge} 0
++                      {per+half} 0 {per+half+edge} {vdd} {2*per-gap} {vdd} {2*per-gap+edge} 0
++                      {2*per+half} 0 {2*per+half+edge} {vdd} {3*per-gap} {vdd} {3*per-gap+edge} 0
++                      {3*per+half} 0 {3*per+half+edge} {vdd})
+Vs2b   s2b   0     pwl(0 {vdd} {half} {vdd} {half+edge} 0 {per-gap} 0 {per-gap+edge} {vdd}
++                      {per+half} {vdd} {per+half+edge} 0 {2*per-gap} 0 {2*per-gap+edge} {vdd}
++                      {2*per+half} {vdd} {2*per+half+edge} 0 {3*per-gap} 0 {3*per-gap+edge} {vdd}
++                      {3*per+half} {vdd} {3*per+half+edge} 0)
+Vs2e   s2e   0     pwl(0 0 {half+lead} 0 {half+lead+edge} {vdd} {per-gap-lead-edge} {vdd} {per-gap-lead} 0
++                      {per+half+lead} 0 {per+half+lead+edge} {vdd} {2*per-gap-lead-edge} {vdd} {2*per-gap-lead} 0
++                      {2*per+half+lead} 0 {2*per+half+lead+edge} {vdd} {3*per-gap-lead-edge} {vdd} {3*per-gap-lead} 0
++                      {3*per+half+lead} 0 {3*per+half+lead+edge} {vdd})
+Vs2eb  s2eb  0     pwl(0 {vdd} {half+lead} {vdd} {half+lead+edge} 0 {per-gap-lead-edge} 0 {per-gap-lead} {vdd}
++                      {per+half+lead} {vdd} {per+half+lead+edge} 0 {2*per-gap-lead-edge} 0 {2*per-gap-lead} {vdd}
++                      {2*per+half+lead} {vdd} {2*per+half+lead+edge} 0 {3*per-gap-lead-edge} 0 {3*per-gap-lead} {vdd}
++                      {3*per+half+lead} {vdd} {3*per+half+lead+edge} 0)
+Vsch   sch   0     pwl(0 0 {per+chop} 0 {per+chop+edge} {vdd} {2*per+chop} {vdd} {2*per+chop+edge} 0
++                      {3*per+chop} 0 {3*per+chop+edge} {vdd})
+Vschb  schb  0     pwl(0 {vdd} {per+chop} {vdd} {per+chop+edge} 0 {2*per+chop} 0 {2*per+chop+edge} {vdd}
++                      {3*per+chop} {vdd} {3*per+chop+edge} 0)
+Vsrs   srs   0     pwl(0 {vdd} {per-30n} {vdd} {per-30n+edge} 0)
+Vsrsb  srsb  0     pwl(0 0 {per-30n} 0 {per-30n+edge} {vdd})
+
+* drivers: 2 kOhm, about what the phase generator's output stages give
+R1     s1    tp1   2k
+R1b    s1b   tp1b  2k
+R1e    s1e   tp1e  2k
+R1eb   s1eb  tp1eb 2k
+R1d    s1d   tp1d  2k
+R1db   s1db  tp1db 2k
+R2     s2    tp2   2k
+R2b    s2b   tp2b  2k
+R2e    s2e   tp2e  2k
+R2eb   s2eb  tp2eb 2k
+Rch    sch   tch   2k
+Rchb   schb  tchb  2k
+Rrs    srs   trs   2k
+Rrsb   srsb  trsb  2k
 
 XT     vddt 0 tinp tinn toutp toutn tbias tp1 tp1b tp2 tp2b tvcmi   kulon_ota
 * the same DC law sets CMP at t = 0; after that the inductor carries only its DC current of a few pA
 Ecmt   tcmdc 0     vol='v(xt.vbp)+(v(toutp)+v(toutn))/2-v(tvcmi)'
 Lcmt   tcmdc xt.cmp 1e15
 
-* outputs, choppers, C_I and reset
-Ctop   toutp 0     20f
-Cton   toutn 0     20f
-Rtcop  toutn tintp 15k
-Rtcon  toutp tintn 15k
-Ctintp tintp 0     15f
-Ctintn tintn 0     15f
-CtIp   tintp tsump 0.5p
-CtIn   tintn tsumn 0.5p
-Strp   tintp tsump crst 0 switch
-Strn   tintn tsumn crst 0 switch
-Ctsump tsump 0     35f
-Ctsumn tsumn 0     35f
-Rtcip  tsump tinp  15k
-Rtcin  tsumn tinn  15k
-Ctinp  tinp  0     5f
-Ctinn  tinn  0     5f
+XTSC   vddt 0 tvinp tvinn tvbe1 tvbe8 tvbec tvcmi tinp tinn toutp toutn tintp tintn
++      tp1e tp1eb tp2e tp2eb tch tchb tp1 tp2 tp2 tp1 tp1d tp1db tp2 tp2b tp2 tp2b tp1d tp1db
++      trs trsb vddt vddt vddt vddt vddt 0 0 0                    kulon_sc
+XTQ    vddt 0 tintn tintp 0 tq tqb                              kulon_comp
 
-* sampling capacitors: tops at VCMI in phi1, on the summing nodes in phi2
-Ctsp   ttopp botp  0.65p
-Ctsn   ttopn botn  0.65p
-Stvp   ttopp tvcmi c1 0 switch
-Stvn   ttopn tvcmi c1 0 switch
-Stsp   ttopp tsump c2 0 switch
-Stsn   ttopn tsumn c2 0 switch
-* bottom plates through a 10 kOhm switch, 30 mV steps in phi2
-Rbotp  botp  tbotp 10k
-Rbotn  botn  tbotn 10k
-Vbotp  tbotp 0     pulse(0.6 0.57 1.955u 5n 5n 1.94u 3.90625u)
-Vbotn  tbotn 0     pulse(0.6 0.63 1.955u 5n 5n 1.94u 3.90625u)
+* known answer for the settling measure: 0.1 V into an RC whose residue at
+* the nominal end of phase 2 is 100 ppm
+.param tauk={(half-gap-lead-edge/2)/ln(1e4)}
+Vk     ks    0     pwl(0 0 {3*per+half} 0 {3*per+half+edge} 0.1)
+Rk     ks    kv    10k
+Ck     kv    0     {tauk/10k}
+
+* wire estimates between the blocks and on the phase lines
+Ctsp   tinp  0     4f
+Ctsn   tinn  0     4f
+Ctop   toutp 0     5f
+Cton   toutn 0     5f
+Ctip   tintp 0     8f
+Ctin   tintn 0     8f
+Ctvc   tvcmi 0     15f
+Ctp1   tp1   0     5f
+Ctp1b  tp1b  0     5f
+Ctp2   tp2   0     5f
+Ctp2b  tp2b  0     5f
+Ctp1e  tp1e  0     10f
+Ctp1eb tp1eb 0     10f
+Ctp2e  tp2e  0     10f
+Ctp2eb tp2eb 0     10f
+Ctp1d  tp1d  0     8f
+Ctp1db tp1db 0     8f
+Ctch   tch   0     8f
+Ctchb  tchb  0     8f
+Ctrs   trs   0     6f
+Ctrsb  trsb  0     6f
 
 .nodeset v(xphi1.vcmi)=0.5 v(xphi1.outp)=0.5 v(xphi1.outn)=0.5 v(xphi1.vbp)=0.8 v(xphi1.cmpa)=0.8
 .nodeset v(xphi2.vcmi)=0.5 v(xphi2.outp)=0.5 v(xphi2.outn)=0.5 v(xphi2.vbp)=0.8 v(xphi2.cmpa)=0.8
@@ -156,27 +276,60 @@ Vbotn  tbotn 0     pulse(0.6 0.63 1.955u 5n 5n 1.94u 3.90625u)
 .save v.xphi2.vdp#branch v.xphi2.vdn#branch v.xphi2.vcm#branch
 .save v.xrst1.vdp#branch v.xrst1.vdn#branch v.xrst1.vcm#branch
 .save v.xrst2.vdp#branch v.xrst2.vdn#branch v.xrst2.vcm#branch
-.save vddt#branch v(tvcmi) v(toutp) v(toutn)
+.save vddt#branch v(tvcmi) v(tintp) v(tintn) v(kv)
 
 .control
-* supply current, VCMI and the CM hold in the switched integrator
-tran 2n 15.625u
-meas tran i_ota_avg avg vddt#branch from=11.71875u to=15.625u
-meas tran vcmi_avg avg v(tvcmi) from=11.71875u to=15.625u
-let outcm = (v(toutp)+v(toutn))/2-v(tvcmi)
-meas tran cm_hold find outcm at=13.66u
-let outdm = v(toutp)-v(toutn)
-meas tran dm_hold find outdm at=13.66u
-meas tran dm_end find outdm at=15.6u
-meas tran dm_early find outdm at=15.2u
+* ------------------------------------------------------------------
+* Phase 2 settling, VCMI and supply current
+* ------------------------------------------------------------------
+let per = 3.90625u
+let half = per/2
+let gap = 10n
+let lead = 5n
+let tend = 3*per + 5*half
+tran 2n $&tend
+
+* average over cycle 2, CM error at the end of its phase 1
+let tcyc = 2*per
+let tcyc1 = 3*per
+meas tran i_ota_avg avg vddt#branch from=$&tcyc to=$&tcyc1
+meas tran vcmi_avg avg v(tvcmi) from=$&tcyc to=$&tcyc1
+let outcm = (v(tintp)+v(tintn))/2-v(tvcmi)
+let outdm = v(tintp)-v(tintn)
+let thold = 3*per + half - gap - lead
+let tnom = 4*per - gap - lead
+let tlast = tend - 20n
+meas tran cm_hold find outcm at=$&thold
+meas tran dm_hold find outdm at=$&thold
+meas tran dm_nom find outdm at=$&tnom
+meas tran dm_last find outdm at=$&tlast
+
+* residue at the nominal end of phase 2 against the settled output, per
+* million of the step that phase 2 makes. With reltol = 1e-4 the output
+* wanders by about 1.5 uV after settling, so the floor is near 10 ppm.
 let i_ota_ua = -i_ota_avg*1e6
 let vcmi_v = vcmi_avg
 let cm_err_mv = cm_hold*1e3
-let step_mv = (dm_end-dm_hold)*1e3
-let settle_uv = (dm_end-dm_early)*1e6
-print i_ota_ua vcmi_v cm_err_mv step_mv settle_uv
+let step_mv = (dm_last-dm_hold)*1e3
+let settle_ppm = 1e6*abs(dm_nom-dm_last)/abs(dm_last-dm_hold)
+print i_ota_ua vcmi_v cm_err_mv step_mv
 
-* loop gains, Middlebrook double injection: differential V, I, then CM V, I
+* the same measure on the RC must read 100 ppm, or settle_ppm is withheld
+meas tran k_hold find v(kv) at=$&thold
+meas tran k_nom find v(kv) at=$&tnom
+meas tran k_last find v(kv) at=$&tlast
+let settle_check_ppm = 1e6*abs(k_nom-k_last)/abs(k_last-k_hold)
+print settle_check_ppm
+if abs(settle_check_ppm/100-1) lt 0.05
+  print settle_ppm
+else
+  echo settling measure misses its known answer: no settle_ppm
+end
+
+* ------------------------------------------------------------------
+* Loop gains, Middlebrook double injection
+* ------------------------------------------------------------------
+* differential V, I, then CM V, I
 alterparam lbig=1e15
 alterparam dmv=0.5
 reset

@@ -58,8 +58,9 @@ Cp1e   p1e    0  20f
 Cp1eb  p1eb   0  20f
 Cp2e   p2e    0  20f
 Cp2eb  p2eb   0  20f
-Cch    ch     0  20f
-Cchb   chb    0  20f
+* CH and CHB: eight 2 um chopper gates (19 fF) and 8 fF of wire
+Cch    ch     0  30f
+Cchb   chb    0  30f
 Cepp   epp    0  10f
 Cepn   epn    0  10f
 Cenp   enp    0  10f

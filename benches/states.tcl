@@ -4,8 +4,10 @@
 # signoff command bench. kulon_adc converts in the states that the main
 # conversion does not reach, each count against its own charge balance:
 # ctat_*: the largest CTAT unit in both polarities moves V_REF by about 16 %,
-# 20 counts in 128 cycles. slc: input swapped, mirrored count. cal_*: pins
-# open with 40 mV on them, balanced count.
+# 10 counts in 64 cycles. slc: input swapped, mirrored count. cal_*: pins
+# open with 40 mV on them, balanced count. The counts are shorter than the
+# main conversion's to keep CI within its hour; each still tells a wrong
+# sign or state from a right one by five counts or more.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
@@ -15,11 +17,11 @@ kulon::require_env states {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TE
 
 if {[catch {
     set runs [loop::balance {
-        ctat_minus {ta 0  tb 7 pol 0 cal 0 slc 0 vin 0.020 cycles 128}
-        ctat_plus  {ta 0  tb 7 pol 1 cal 0 slc 0 vin 0.020 cycles 128}
-        slc        {ta 16 tb 0 pol 0 cal 0 slc 1 vin 0.020 cycles 128}
-        cal_slc0   {ta 16 tb 0 pol 0 cal 1 slc 0 vin 0.040 cycles 64}
-        cal_slc1   {ta 16 tb 0 pol 0 cal 1 slc 1 vin 0.040 cycles 64}
+        ctat_minus {ta 0  tb 7 pol 0 cal 0 slc 0 vin 0.020 cycles 64}
+        ctat_plus  {ta 0  tb 7 pol 1 cal 0 slc 0 vin 0.020 cycles 64}
+        slc        {ta 16 tb 0 pol 0 cal 0 slc 1 vin 0.020 cycles 64}
+        cal_slc0   {ta 16 tb 0 pol 0 cal 1 slc 0 vin 0.040 cycles 32}
+        cal_slc1   {ta 16 tb 0 pol 0 cal 1 slc 1 vin 0.040 cycles 32}
     }]
     set errors [dict create]
     set cpus [dict create]

@@ -11,28 +11,24 @@ kulon::require_env tc {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set dir $env(SIGNOFF_DIR)
 
 # ---- reference core over temperature ---------------------------------------
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST)] {* tc: reference core and bias over temperature
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+                    @CORE@ [kulon::core_lines 10]] {* tc: reference core and bias over temperature
 .include @HEADER@
 .include @NETLIST@
 * supply through its source resistance
-Vdd   vsrc  0     {vdd}
-Rdd   vsrc  VDDA  10
-Xbias VDDA  0     PB PBC IOTA  kulon_bias
-Xref  VDDA  0     PB PBC VBE1 VBE8  kulon_ref
-* stand-in for the OTA bias input: diode-connected NMOS
-XMota IOTA  IOTA  0 0  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+@CORE@
 .control
 dc temp -40 85 5
-wrdata tc.dat v(VBE1) v(VBE8)
+wrdata tc.dat v(VBE1) v(VBE8) v(VBEC)
 .endc
 .end
 }]
 
 if {[catch {
     kulon::ngspice $dir tc.sp $deck
-    set rows [kulon::read_table [file join $dir tc.dat] 4]
+    set rows [kulon::read_table [file join $dir tc.dat] 6]
     set temps [kulon::column $rows 0]
-    set vbes  [kulon::column $rows 1]
+    set vbes  [kulon::column $rows 5]
     set dvbes {}
     foreach row $rows { lappend dvbes [expr {[lindex $row 1] - [lindex $row 3]}] }
     kulon::check_sweep $temps

@@ -269,7 +269,132 @@ simulations in ngspice with the kit's models.
     sets while the strobe is held off, and the lines they switch ran away
     first. Holding DB low in RST through a NOR fixes the selects until the
     first decision; a copy of that deck with the change ran through the
-    ramp and the first seven clock cycles, and the phase bench still met
-    its rows at every corner. The change is not in this tree: it alters
-    the time steps of every loop run, and the corner rows are closed in
-    their own work (pending ramp-select).
+    ramp and the first seven clock cycles. The NOR (Xq1) is now in the
+    netlist, and the phase bench meets its rows at every corner with it
+    (signoff sim, phase bench: gap 2.25 to 3.75 ns, lead 1.81 to
+    3.05 ns, schematic). The generator has 168 transistors.
+
+5. Reference core under load and its layout
+-------------------------------------------
+
+5.1 The C_B lines pulled VBE1 and unbalanced the leakage
+    The C_B bank lines swing from ground to V_BE every phase into up to
+    74 fF, and they took V_BE from VBE1, so the node that sets dVBE was
+    kicked by a charge much larger than its own. VBE1 also carried 13 off
+    switches against 4 on VBE8. The refload bench (bench phases, kulon_sc
+    loaded by kulon_ota and kulon_comp, against an unloaded copy of the
+    core in the same deck) gave, on the netlist of that time, a dVBE
+    2390 uV low at the end code (TA = 31, TB = 7, 5.65 %) and 213 uV low
+    at the main code at ss_cold, and 886 uV low (1.34 %) at every code at
+    ff_hot from off-switch leakage (signoff sim, refload bench,
+    schematic). kulon_ref now has a CTAT leg of its own (a third mirror
+    leg and a single npn, VBEC) that feeds only the C_B lines, so VBE1
+    and VBE8 each carry the same two DAC switches. The same bench then
+    gave 31 uV (0.049 %) at ff_hot and 427 uV (end code) and 176 uV
+    (main code) at ss_cold. The leg adds about 60 to 110 nA of supply
+    current.
+
+5.2 What was left at ss_cold was the phase 2 transfer
+    In the refload run at ss_cold the dVBE error decayed in phase 2 with a
+    time constant of about 0.45 us, against about 80 ns for the npn and
+    the C_A array alone. The charge transfer itself was slow there: the
+    bottoms follow the top plates, which reach the virtual ground through
+    the chopper and top-plate transmission gates, near 300 kOhm each at
+    ss_cold (design review C5, note 6.1). With the wider switches of 6.1
+    the time constant is about 0.25 us, and the error read 10 ns before
+    the DAC lines open is what the refload bench prints.
+
+5.3 Loaded-reference runs through the whole loop stopped
+    The first refload bench ran kulon_adc with its own phase generator and
+    comparator for 16 reset and 4 counted cycles. Four of its six runs at
+    ss_cold stopped with "timestep too small" (63.5 us, at the fall of
+    RST, and 74.2 us, at a clock edge), as the whole loop does (4.1). The
+    bench now drives kulon_sc and kulon_ota from bench phase sources (2 ns
+    edges through 2 kOhm) in the order and with the gaps of kulon_phase,
+    and feeds d from a fixed pattern. It runs without a stop.
+
+5.4 Bench phase sources above an unpowered supply
+    Inverted phase lines that start at VDD while the supply ramps from
+    zero drove gates and junctions of an unpowered circuit, and the
+    operating point failed (singular matrix at the PTAT resistor string).
+    Every bench phase line now follows the supply ramp and starts to
+    switch once it has ended.
+
+5.5 Layout of the core
+    * Stacked vias from Metal1 to Metal3 or from Metal2 to Metal4 left
+      0.3 um pads on the middle metal (0.09 um2, under the 0.144 um2
+      minimum area) at four places. The middle metal gets 0.4 um pads.
+    * LVS refuses the schematic's wire-estimate capacitors as ideal
+      elements. They are removed from kulon_bias and kulon_ref, whose
+      extracted capacitance now stands in for them (277 fF in kulon_bias,
+      95 fF in kulon_ref).
+    * Magic writes no EXTBlock over rppd. The script gives it as a cell
+      property covering the resistor and 0.2 um around it, as the kit's
+      own rppd cell has.
+    * A via pad on a contact of a W = 0.3 um device came within 0.15 um
+      of its gate contact (Metal1 spacing). Metal1 now leaves the contact
+      outward before the via is placed.
+    * Magic exits with status 0 after a Tcl error, so the script runs its
+      body under catch and exits with status 1 itself.
+
+5.6 Extracted npn carry self-heating (open)
+    The schematic gives every npn13G2 selft=0, but the extracted core
+    names each device with nx only, so the card's default self-heating
+    (selft=1) is simulated on the drawn core. Each npn dissipates under
+    0.1 uW (under 1 mK), and the bias bench gives currents within 0.01 %
+    of the schematic's. Three runs at ss_cold stopped with "timestep too
+    small" naming an npn of the bias (refload at 81.1 and 88.0 us, the
+    loop at 79.1 us, where RST fell). Two refload decks ran to the end
+    with selft=0 added in a copy, but with 32 reset cycles they also ran
+    to the end with self-heating (design review F1), so the self-heating
+    is not shown to cause the stops. The extraction cannot carry the
+    parameter, so the difference is listed (npn-selft).
+
+6. Switches and offset
+----------------------
+
+6.1 Mid-rail transmission gates at ss_cold
+    The OTA choppers and top-plate switches were 0.3/0.13 um transmission
+    gates. At ss_cold VCMI sits at 0.58 V, where such a gate has 263 to
+    403 kOhm (80 kOhm at 0.50 V, 27 kOhm at tt). The ota bench modelled
+    them as 10 to 15 kOhm resistors; with the real devices in the loop
+    the worst phase margin at ss_cold fell to 22.4 deg and 0.8 % of the
+    phase 2 charge (7959 ppm) was still moving at the end of phase 2
+    (signoff sim, ota bench, schematic). The choppers are now 2 um wide
+    and the top-plate switches 1 um: 67.5 deg and 2 ppm at ss_cold,
+    70.0 deg and 0.9 ppm at tt, 70.6 deg and 11 ppm at ff_hot, where
+    11 ppm is the bench's own floor at reltol 1e-4. The reset T-switch
+    stays at 0.3 um: wider, it cost 0.8 dB of OTA gain at ff_hot and gave
+    no margin. The OTA gain at ff_hot is now 73.3 dB (76.1 dB before),
+    which gate leakage of the wider switches explains; a 3 um chopper
+    with L = 0.2 um was worse (68.7 dB).
+
+6.2 The ota bench with the real switches
+    Snapshots that held the whole kulon_sc made each ota run take more
+    than 15 minutes, and node M, floating in phase 2, failed the
+    operating point. The bench now holds copies of the switches only,
+    with their widths as parameters that must follow kulon_sc, and runs
+    the whole kulon_sc in one settling transient. It takes about
+    4 minutes a corner.
+
+6.3 The OTA chopper flips during the strobe (open)
+    CH flips 6.5 ns after CLK in kulon_phase at tt, 0.5 ns after the
+    strobe and 0.3 ns after P1E, while the OTA still recovers from the
+    comparator's kick and the phase edges, so charge held on the OTA
+    inputs moves between the summing nodes. The offset bench gives an
+    offset before calibration of 426 uV (sigma of 16 samples, tt); in a
+    diagnostic run with the flip 300 ns after the strobe, sample 14 went
+    from 174 to 24 uV. Calibration removes a static offset, so this is
+    listed (chop-timing) and not yet changed.
+
+6.4 Offset bench
+    * With kulon_sc attached the bias found no running operating point
+      and the OTA's common-mode feedback node had no DC path. The bench
+      solves the bias and reference core alone first and seeds the whole
+      deck with their voltages.
+    * A DAC pattern that the comparator does not follow gave drifts that
+      depend on the pattern (a 200 uV input read 24 to 50 % high). The
+      bench runs the pattern the loop itself holds at zero input and
+      checks that the comparator's decisions follow it.
+    * A 200 uV input applied to one sample reads 196.5 uV.
+

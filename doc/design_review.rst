@@ -118,9 +118,11 @@ main conversion runs in the ``loop`` bench.
        dVBE error that is nearly constant over temperature, which the 27 C
        trim cannot remove.
      - erodes gain error
-     - Mirror devices sized for low VT mismatch; a seeded temperature run of
-       the core and its share of the gain error wait for the model.
-     - Not built yet, pending (``S2``).
+     - Mirror devices sized for low VT mismatch. The seeded run gives at
+       most 0.104 % after a 27 C trim over 16 samples (extracted core,
+       tt), from the PMOS mirror legs; npn mismatch alone gives 0.0013 %.
+       That is under a third of the gain-error limit, so the mirrors stay.
+     - ``match`` bench, row dvbe_match (16 samples, tt).
    * - S3
      - CAL and the second SLC polarity are never simulated on transistors,
        so a wrong decode stores a false offset or cancels every second
@@ -143,9 +145,13 @@ main conversion runs in the ``loop`` bench.
 
 The first cut was read against the specification by one reviewer who had no
 part in it, with three short decks of its own, and the stop of the
-whole-loop transient was traced in hand decks. Rows C1 and C2 are the
-subject of the present work; C3 to C5 are open and listed in
-``signoff/pending``.
+whole-loop transient was traced in hand decks. Rows C1 and C2 remain open
+(loop rows and ``loop-cpu`` in ``signoff/pending``).
+
+The reference error of C3 and C4 is budgeted as a share of the 1 % gain
+error: the dVBE error under load must stay within 0.1 % at every corner
+(row ref_load), a tenth of the limit, because it moves with corner and
+temperature and the 27 C trim does not remove it.
 
 .. list-table::
    :header-rows: 1
@@ -174,20 +180,30 @@ subject of the present work; C3 to C5 are open and listed in
        trtol = 100 (design note 4.6).
      - ``loop`` bench prints cpu_s; ``make main`` times the conversion.
    * - C3
-     - VBE1 does not settle at ss_cold at the end codes.
+     - VBE1 does not settle at ss_cold at the end codes. Shown on the
+       netlist of the first cut: dVBE 2390 uV (5.65 %) low at TA = 31,
+       TB = 7 and 213 uV low at the main code.
      - blocks gain error and INL at end codes
-     - Not built yet (separate CTAT leg or more drive on VBE1).
-     - Pending (``C3``); the loop row at ss_cold prints its count.
+     - A CTAT leg of its own in kulon_ref (VBEC) feeds the C_B lines, and
+       the chopper and top-plate switches were widened (C5), so the
+       transfer settles (design notes 5.1, 5.2, 6.1).
+     - ``refload`` bench at every corner, row ref_load (0.1 %).
    * - C4
-     - Off-switch leakage pulls VBE1 at ff_hot.
+     - Off-switch leakage pulls VBE1 at ff_hot. Shown on the netlist of
+       the first cut: dVBE 886 uV (1.34 %) low at every code.
      - blocks gain error at ff_hot
-     - Not built yet (balanced leakage on VBE1 and VBE8).
-     - Pending (``C4``).
+     - VBE1 and VBE8 now carry the same two DAC switches each; 31 uV
+       (0.049 %) at ff_hot (design note 5.1).
+     - ``refload`` bench at ff_hot, row ref_load.
    * - C5
      - Mid-rail transmission gates reach 260 to 400 kOhm at ss_cold.
+       Shown with the real switches in the ota bench: worst phase margin
+       22.4 deg and 7959 ppm of the phase 2 charge left at ss_cold.
      - blocks ota_pm at ss_cold
-     - Not built yet (wider gates or VCMI moved).
-     - Pending (``C5``).
+     - Choppers 2 um, top-plate switches 1 um: 67.5 deg and 2 ppm at
+       ss_cold (design note 6.1).
+     - ``ota`` bench with the real switches, rows ota_pm and ota_settle
+       (100 ppm) at every corner.
 
 3. Review of the phase generator rework
 ---------------------------------------
@@ -309,3 +325,70 @@ that makes a count wrong; the rows below are its findings.
      - None yet: the keepers are small (0.15 um wide) against 2 fF and
        the latch inputs; listed.
      - Pending (``Q8``).
+
+5. Review of the CTAT leg, the reset of d and the switch sizes
+--------------------------------------------------------------
+
+Four changes alter the plan: kulon_ref gains a CTAT leg of its own
+(VBEC) that feeds the C_B lines in place of VBE1; the decision latch of
+kulon_phase holds d = 1 while RST is high; the OTA choppers and top-plate
+switches are widened (C5); and the refload bench drives kulon_sc from bench
+phases. One reviewer who had no part in them read them against the plan
+and ran decks of its own at tt, ss_cold and ff_hot. Checks that found
+nothing: the switch resistances at ss_cold and ff_hot, the off leakage of
+the 2 um choppers (6.6 pA at ff_hot), the load on CH and CHB against the
+phase bench (19.3 fF), the reference under load once started (at most
+22 uV of dVBE at ss_cold in both polarities), the CTAT term in
+loop::balance and the tc bench, VBEC in the extracted core and its coupling
+to VBE1 and VBE8 (2.6 and 1.8 fF), the supply current of the leg, and the
+planted layout fault against the present script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - F1
+     - With 16 reset cycles the refload bench read the loaded core while it
+       was still starting at ss_cold (extracted core): VBE1 settles near
+       73 us, inside the count, so end_minus read 91.5 % and end_plus
+       stopped at 81.1 us. With 32 reset cycles all three decks ran and
+       gave at most 22 uV.
+     - blocks a row (ref_load at ss_cold)
+     - 32 reset cycles in the refload bench (250 to 280 s of CPU a deck).
+     - ``refload`` bench at ss_cold, row ref_load.
+   * - F2
+     - With d held at 1 in reset, a release of RST inside phase 2 flips d
+       while P2 is high: the DAC and bank lines swap 0.5 ns after the
+       integrator is let go and put one reference step on C_I before the
+       first counted cycle (up to one count). The loop benches released
+       RST in the middle of phase 2.
+     - erodes a figure (count_err, model_agree)
+     - RST is released with the rise of CLK, as a controller clocked on
+       that edge does; the loop, states and refload benches now do so.
+       The controller must release RST on the rising edge.
+     - ``loop``, ``states`` and ``refload`` benches; the controller's
+       bench when it is built. The phase bench does not yet check that
+       the lines keep still while P2 is high in the release cycle
+       (pending ``rst-release``).
+   * - F3
+     - scripts/phases.tcl had the POL sense of the bank lines inverted
+       against kulon_phase (B1 = POL ? R1 : R2), and its test locked the
+       wrong sense in. The worst of both polarities was unaffected; the
+       per-case figures were swapped.
+     - minor
+     - Decode corrected; the test now checks that B1 follows the DAC line
+       that kulon_phase gives it.
+     - ``tests/test_phases.tcl``.
+   * - F4
+     - Alternating decisions never kick VBEC before the end of phase 1;
+       constant ones, near a full-scale input, kick it in both phases.
+       At ss_cold this moved the phase 1 dVBE error from 0.3 to 6.2 uV.
+     - minor
+     - The refload decisions come in runs (1 1 1 1 0 0 0 0).
+     - ``refload`` bench.
+

@@ -434,3 +434,15 @@ proc kulon::ngspice_parallel {dir decks} {
     }
     return $logs
 }
+
+# Reference core and bias on the supply through `ohms`, with a
+# diode-connected NMOS standing in for the OTA's bias input.
+proc kulon::core_lines {ohms} {
+    return [format {Vdd   vsrc  0     {vdd}
+Rdd   vsrc  VDDA  %s
+Xbias VDDA  0     PB PBC IOTA  kulon_bias
+Xref  VDDA  0     PB PBC VBE1 VBE8 VBEC  kulon_ref
+* OTA bias input stand-in: diode-connected NMOS
+XMota IOTA  IOTA  0 0  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u} $ohms]
+}
+

@@ -8,17 +8,29 @@ namespace eval loop {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# Reset cycles of a run: option resets, else the default.
+proc loop::resets_of {options} {
+    variable resets
+    if {[dict exists $options resets]} {
+        return [dict get $options resets]
+    }
+    return $resets
+}
+
 # Deck for one conversion. Options: current (A in the shunt), cycles, ta, tb,
-# pol, cal, slc. The clock rises at (k + 1/2) T; RST falls in the middle of
-# the low phase after `resets` cycles, and cycle k of the count starts at
-# t0 + k T with phi1 first.
+# pol, cal, slc; resets and probe (1 adds an unloaded copy of the reference
+# core) if given. The clock rises at (k + 1/2) T. RST falls 2 ns after the
+# clock rises at t0, at the end of the reset cycles, as a controller clocked
+# on that edge releases it: a release inside phase 2 would move the DAC and
+# bank lines while P2 is high (design review F2). Cycle k of the count
+# starts at t0 + k T with phi1 first.
 proc loop::deck {name options} {
     variable tclk
-    variable resets
     variable root
     global env
+    set resets [resets_of $options]
     set t0   [expr {($resets + 0.5) * $tclk}]
-    set trst [expr {($resets + 0.25) * $tclk}]
+    set trst [expr {$t0 + 2e-9}]
     set tend [expr {$t0 + ([dict get $options cycles] + 0.5) * $tclk}]
     set pins ""
     foreach {pin key bit} {CAL cal 0 SLC slc 0 POL pol 0
@@ -39,7 +51,21 @@ proc loop::deck {name options} {
         }
     }
     lappend comb "$tclk 0"
-    set map [list @COMB@ [join $comb " "] @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
+    set probe ""
+    set probe_save ""
+    if {[dict exists $options probe] && [dict get $options probe]} {
+        set probe [string map [list @NAME@ $name] {* unloaded copy of the reference core on a supply of its own, the
+* reference against which the loaded VBE nodes are read
+Vddu  vsrcu 0     PWL(0 0 10u {vdd})
+Rddu  vsrcu VDDU  2
+Xbiasu VDDU 0     PBU PBCU IOTAU  kulon_bias
+Xrefu VDDU  0     PBU PBCU VBE1U VBE8U VBECU  kulon_ref
+* OTA bias input stand-in: diode-connected NMOS
+XMotau IOTAU IOTAU 0 0  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.save v(VBE1U) v(VBE8U) v(VBECU)}]
+        set probe_save "wrdata $name.ref v(xadc.vbe1) v(xadc.vbe8) v(xadc.vbec) v(VBE1U) v(VBE8U) v(VBECU)"
+    }
+    set map [list @COMB@ [join $comb " "] @NAME@ $name @PROBE@ $probe @PROBESAVE@ $probe_save @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
                  @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @CURRENT@ [dict get $options current] @TCLK@ $tclk \
                  @TRST@ $trst @TRST2@ [expr {$trst + 5e-9}] \
@@ -81,13 +107,15 @@ Rrst  srst  RST   1k
 @PINS@
 Xadc  VDDA 0 VINP VINN CLK RST CAL SLC POL TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2 BIT  kulon_adc
 Cbit  BIT   0     5f
+@PROBE@
 .save v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) i(Vdd)
-+     v(xadc.xsc.sxp) v(xadc.xsc.sxn) v(xadc.intp) v(xadc.intn)
++     v(xadc.xsc.sxp) v(xadc.xsc.sxn) v(xadc.intp) v(xadc.intn) v(xadc.vbec)
 .control
 tran 10n @TEND@ 0 20n
 meas tran iavg avg i(Vdd) from=@T0@ to=@T1@
 print iavg > @NAME@.meas
-wrdata @NAME@.dat v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) v(xadc.xsc.sxp)-v(xadc.intn) v(xadc.xsc.sxn)-v(xadc.intp)
+wrdata @NAME@.dat v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) v(xadc.xsc.sxp)-v(xadc.intn) v(xadc.xsc.sxn)-v(xadc.intp) v(xadc.vbec)
+@PROBESAVE@
 rusage all
 .endc
 .end
@@ -97,9 +125,9 @@ rusage all
 # Figures of one finished conversion.
 proc loop::figures {dir name options log} {
     variable tclk
-    variable resets
     global env
-    set rows [kulon::read_table [file join $dir $name.dat] 14]
+    set resets [resets_of $options]
+    set rows [kulon::read_table [file join $dir $name.dat] 16]
     set times [kulon::column $rows 0]
     set cycles [dict get $options cycles]
     set t0 [expr {($resets + 0.5) * $tclk}]
@@ -112,6 +140,7 @@ proc loop::figures {dir name options log} {
                   $env(SIGNOFF_VDD)]
     set vbe1 [kulon::mean [kulon::sample_series $times [kulon::column $rows 3] $ends]]
     set vbe8 [kulon::mean [kulon::sample_series $times [kulon::column $rows 5] $ends]]
+    set vbec [kulon::mean [kulon::sample_series $times [kulon::column $rows 15] $ends]]
     set vinp [kulon::mean [kulon::sample_series $times [kulon::column $rows 7] $ends]]
     set vinn [kulon::mean [kulon::sample_series $times [kulon::column $rows 9] $ends]]
 
@@ -127,7 +156,7 @@ proc loop::figures {dir name options log} {
         error "$name: no analysis time in $log"
     }
     return [dict create count [tcl::mathop::+ {*}$bits] cycles $cycles bits $bits \
-                vbe1 $vbe1 vbe8 $vbe8 vs [expr {$vinp - $vinn}] \
+                vbe1 $vbe1 vbe8 $vbe8 vbec $vbec vs [expr {$vinp - $vinn}] \
                 dvci [expr {(($vcip1 - $vcip0) - ($vcin1 - $vcin0)) / 2.0}] \
                 ia_ua [expr {-1e6 * [kulon::number $iavg iavg]}] \
                 cpu_s [kulon::number $cpu cpu]]
@@ -169,7 +198,7 @@ proc loop::balance {cases} {
         set design [kulon::sc_design $caps [dict get $case ta] [dict get $case tb]]
         set ratio [kulon::sc_ratio $design]
         set dvbe [expr {[dict get $run vbe1] - [dict get $run vbe8]}]
-        set vref [kulon::vref $dvbe [dict get $run vbe1] [kulon::sc_lambda $design] \
+        set vref [kulon::vref $dvbe [dict get $run vbec] [kulon::sc_lambda $design] \
                       [dict get $case pol]]
         # SLC swaps the input; CAL opens the pins and shorts both inputs
         set vs [expr {[dict get $case cal] ? 0.0
@@ -180,3 +209,84 @@ proc loop::balance {cases} {
     }
     return $result
 }
+
+# Loaded against unloaded reference of a probed run: VBE1, VBE8 and VBEC of
+# kulon_adc against the unloaded copy at the end of phi1 and of phi2 of the
+# last `last` counted cycles, read at the fractions `ends` of the cycle.
+# Returns the worst dVBE error and VBEC error (loaded minus unloaded, V,
+# with sign) and the means of the unloaded dVBE and VBEC.
+proc loop::reference {dir name options last {ends {0.45 0.95}}} {
+    variable tclk
+    set rows [kulon::read_table [file join $dir $name.ref] 12]
+    set times [kulon::column $rows 0]
+    set cycles [dict get $options cycles]
+    if {$last < 1 || $last > $cycles} { error "$name: $last of $cycles cycles asked for" }
+    set t0 [expr {([resets_of $options] + 0.5) * $tclk}]
+    set instants {}
+    for {set k [expr {$cycles - $last}]} {$k < $cycles} {incr k} {
+        foreach fraction $ends {
+            if {$fraction <= 0.0 || $fraction >= 1.0} { error "$name: phase end $fraction outside the cycle" }
+            lappend instants [expr {$t0 + ($k + $fraction) * $tclk}]
+        }
+    }
+    set series {}
+    foreach index {1 3 5 7 9 11} {
+        lappend series [kulon::sample_series $times [kulon::column $rows $index] $instants]
+    }
+    lassign $series vbe1 vbe8 vbec vbe1u vbe8u vbecu
+    set dvbe_err {}; set vbec_err {}; set dvbe {}
+    foreach a $vbe1 b $vbe8 c $vbec au $vbe1u bu $vbe8u cu $vbecu {
+        lappend dvbe_err [expr {($a - $b) - ($au - $bu)}]
+        lappend vbec_err [expr {$c - $cu}]
+        lappend dvbe [expr {$au - $bu}]
+    }
+    return [dict create dvbe_err [largest $dvbe_err] vbec_err [largest $vbec_err] \
+                dvbe [kulon::mean $dvbe] vbec [kulon::mean $vbecu]]
+}
+
+# The value of largest magnitude, with its sign.
+proc loop::largest {values} {
+    if {[llength $values] == 0} { error "no values to pick the largest of" }
+    set pick [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($pick)} { set pick $value }
+    }
+    return $pick
+}
+
+# Node M and the CTAT charge of a probed run, from a record of v(MP),
+# v(MN), v(TP), v(TN) over the last `last` counted cycles: the lowest and
+# highest M, and the charge through C_br in each phase 2 (the change of
+# C_br's voltage from the end of phase 1, when M and the top plate are both
+# on VCMI) divided by the charge C_B' V expected from `expected` (C_br C_B
+# V_BE / C_M of that side, C). Returns m_min, m_max and the ratio's mean,
+# lowest and highest.
+proc loop::ctat_charge {dir name options last cbr expected {ends {0.45 0.95}}} {
+    variable tclk
+    set rows [kulon::read_table [file join $dir $name.m] 8]
+    set times [kulon::column $rows 0]
+    set cycles [dict get $options cycles]
+    if {$last < 1 || $last > $cycles} { error "$name: $last of $cycles cycles asked for" }
+    if {$expected == 0.0} { error "$name: no CTAT charge expected" }
+    set t0 [expr {([resets_of $options] + 0.5) * $tclk}]
+    set first [expr {$t0 + ($cycles - $last) * $tclk}]
+    set m_min Inf; set m_max -Inf
+    foreach t $times mp [kulon::column $rows 1] mn [kulon::column $rows 3] {
+        if {$t < $first} { continue }
+        set m_min [expr {min($m_min, $mp, $mn)}]
+        set m_max [expr {max($m_max, $mp, $mn)}]
+    }
+    lassign $ends end1 end2
+    set ratios {}
+    for {set k [expr {$cycles - $last}]} {$k < $cycles} {incr k} {
+        set instants [list [expr {$t0 + ($k + $end1) * $tclk}] [expr {$t0 + ($k + $end2) * $tclk}]]
+        foreach {m top} {1 5 3 7} {
+            lassign [kulon::sample_series $times [kulon::column $rows $m] $instants] m1 m2
+            lassign [kulon::sample_series $times [kulon::column $rows $top] $instants] v1 v2
+            lappend ratios [expr {abs($cbr * (($v2 - $m2) - ($v1 - $m1))) / $expected}]
+        }
+    }
+    return [dict create m_min $m_min m_max $m_max ratio_mean [kulon::mean $ratios] \
+                ratio_min [tcl::mathfunc::min {*}$ratios] ratio_max [tcl::mathfunc::max {*}$ratios]]
+}
+

@@ -16,11 +16,15 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q $missing
 fi
 
-# ngspice, signoff and the IHP kit come with the machine image
-for tool in ngspice signoff; do
+# ngspice, Magic, signoff and the IHP kit come with the machine image
+for tool in ngspice magic signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 if [ ! -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2/libs.tech/ngspice" ]; then
     echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2
+    exit 1
+fi
+if [ ! -f "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ]; then
+    echo "setup: the kit has no Magic set-up" >&2
     exit 1
 fi

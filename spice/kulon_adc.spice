@@ -8,14 +8,14 @@
 
 * ---- analog core ----------------------------------------------------------
 Xbias   VDDA VSSA PB PBC IOTA                         kulon_bias
-Xref    VDDA VSSA PB PBC VBE1 VBE8                    kulon_ref
+Xref    VDDA VSSA PB PBC VBE1 VBE8 VBEC               kulon_ref
 Xota    VDDA VSSA SP SN OP ON IOTA P1 P1B P2 P2B VCMI kulon_ota
 * the integrator inverts: Q = 1 when INTN is above INTP, which calls for a
 * reference subtraction
 Xcomp   VDDA VSSA INTN INTP STB Q QB                  kulon_comp
 
 * ---- switched-capacitor network -------------------------------------------
-Xsc     VDDA VSSA VINP VINN VBE1 VBE8 VCMI SP SN OP ON INTP INTN
+Xsc     VDDA VSSA VINP VINN VBE1 VBE8 VBEC VCMI SP SN OP ON INTP INTN
 +       P1E P1EB P2E P2EB CH CHB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
 +       RSTI RSTIB TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2    kulon_sc
 
@@ -46,9 +46,10 @@ Cw_bit   BIT   VSSA  15f
 Cw_pb    PB    VSSA  10f
 Cw_pbc   PBC   VSSA  10f
 Cw_iota  IOTA  VSSA  10f
-* reference lines run across both C_A arrays and the C_B banks
-Cw_vbe1  VBE1  VSSA  20f
+* reference lines run across the C_A arrays (VBE1, VBE8) and the C_B banks
+Cw_vbe1  VBE1  VSSA  15f
 Cw_vbe8  VBE8  VSSA  15f
+Cw_vbec  VBEC  VSSA  15f
 Cw_vcmi  VCMI  VSSA  15f
 * OTA ports, comparator inputs, decision
 Cw_sp    SP    VSSA  4f

@@ -76,11 +76,4 @@ XQD   SG    PB    VB    VSSA  npn13G2  Nx=1  selft=0
 * L=2u: microamperes into VB at ss_cold
 XMSU  VB    SG    VDDA  VDDA  sg13_lv_pmos  w=0.3u  l=2u   ng=1  as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 
-* wire estimates
-CwPB   PB    VSSA  20f
-CwPBC  PBC   VSSA  20f
-CwVB   VB    VSSA  8f
-CwE2   E2    VSSA  8f
-CwIOTA IOTA  VSSA  30f
-
 .ends kulon_bias

@@ -126,7 +126,10 @@ Xpdi   P1DB  P1D    VDDA VSSA         kulon_phase_inv
 
 * decision: the comparator's set-reset latch holds d from its decision in
 * phase 1 to the next strobe, so BIT and the DAC lines share one latch
-Xq1    Q     DB     VDDA VSSA         kulon_phase_inv
+* DB is held low in reset: nothing sets the comparator's latch before the
+* first strobe, and selects that follow a half-set latch ran away in the
+* supply ramp
+Xq1    Q     RST    DB   VDDA VSSA    kulon_phase_nor2
 Xq2    DB    D      VDDA VSSA         kulon_phase_inv
 * BIT held low during reset
 Xbit   DB    RST    BIT  VDDA VSSA    kulon_phase_nor2

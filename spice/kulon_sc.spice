@@ -6,7 +6,7 @@
 * C_I to the integrator output. Arrays use kit cap_cmim, top plate (PLUS) on
 * the high-impedance side. Switch: TG = NMOS gate G plus PMOS gate GB.
 
-.subckt kulon_sc VDDA VSSA VINP VINN VBE1 VBE8 VCMI SP SN OP ON INTP INTN
+.subckt kulon_sc VDDA VSSA VINP VINN VBE1 VBE8 VBEC VCMI SP SN OP ON INTP INTN
 + P1E P1EB P2E P2EB CH CHB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
 + RSTI RSTIB TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2
 
@@ -113,12 +113,12 @@ XMRN8N   BAN   R1    VBE8 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 XMRN8P   BAN   R1B   VBE8 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- CTAT bank line switches (C_B bottoms) --------------------------------
-* P side: B1 to VBE1, B0 to ground; N side the other way round
-XMLP1N   BLP   B1    VBE1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMLP1P   BLP   B1B   VBE1 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* P side: B1 to VBEC, B0 to ground; N side the other way round
+XMLP1N   BLP   B1    VBEC VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP1P   BLP   B1B   VBEC VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLP0N   BLP   B0    VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMLN1N   BLN   B0    VBE1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMLN1P   BLN   B0B   VBE1 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLN1N   BLN   B0    VBEC VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLN1P   BLN   B0B   VBEC VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLN0N   BLN   B1    VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- C_S arrays: 150 fF + 5-bit binary, 4.84 fF LSB ----------------------
@@ -275,14 +275,16 @@ XCSHN    MN    VSSA  cap_cmim w=9.255u l=9.255u mm_ok=1
 
 * ---- top-plate switches ---------------------------------------------------
 * early phases: tops open before the bottoms move
-XMTPRN   TP    P1E   VCMI VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTPRP   TP    P1EB  VCMI VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTNRN   TN    P1E   VCMI VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTNRP   TN    P1EB  VCMI VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTPTN   TP    P2E   SXP  VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTPTP   TP    P2EB  SXP  VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTNTN   TN    P2E   SXN  VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTNTP   TN    P2EB  SXN  VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 1 um: VCMI sits where a TG is weakest; 70 kOhm at ss_cold puts 46 ns on
+* C_S + C_A, where 0.3 um left 0.9 % of the phase 2 charge unsettled
+XMTPRN   TP    P1E   VCMI VSSA sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTPRP   TP    P1EB  VCMI VDDA sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTNRN   TN    P1E   VCMI VSSA sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTNRP   TN    P1EB  VCMI VDDA sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTPTN   TP    P2E   SXP  VSSA sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTPTP   TP    P2EB  SXP  VDDA sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTNTN   TN    P2E   SXN  VSSA sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMTNTP   TN    P2EB  SXN  VDDA sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 * M reset with the tops, so C_br starts each cycle empty
 XMMPRN   MP    P1E   VCMI VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMPRP   MP    P1EB  VCMI VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -296,6 +298,8 @@ XCIN     SXN   INTP  cap_cmim w=18.2u  l=18.2u  mm_ok=1
 
 * ---- integrator reset, T-switches -----------------------------------------
 * the middle node sits at VCMI when open, so the off switch sees no voltage
+* 0.3 um: 800 kOhm in series at VCMI at ss_cold still clears C_I with a
+* 0.4 us time constant, and wider gates cost OTA gain at ff_hot
 XMRPAN   SXP   RSTI  RMP  VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRPAP   SXP   RSTIB RMP  VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRPBN   RMP   RSTI  INTN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -308,24 +312,28 @@ XMRNBP   RMN   RSTIB INTP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 XMRNCN   RMN   RSTIB VCMI VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- OTA input chopper ----------------------------------------------------
-XMCIPAN  SXP   CHB   SP   VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCIPAP  SXP   CH    SP   VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCIPBN  SXP   CH    SN   VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCIPBP  SXP   CHB   SN   VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCINAN  SXN   CHB   SN   VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCINAP  SXN   CH    SN   VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCINBN  SXN   CH    SP   VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCINBP  SXN   CHB   SP   VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 2 um, as the output chopper: at 0.3 um both reached 400 kOhm at VCMI at
+* ss_cold and left the integrator 22 deg of phase margin
+XMCIPAN  SXP   CHB   SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCIPAP  SXP   CH    SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCIPBN  SXP   CH    SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCIPBP  SXP   CHB   SN   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINAN  SXN   CHB   SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINAP  SXN   CH    SN   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINBN  SXN   CH    SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINBP  SXN   CHB   SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * ---- OTA output chopper ---------------------------------------------------
-XMCOPAN  OP    CHB   INTP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCOPAP  OP    CH    INTP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCOPBN  OP    CH    INTN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCOPBP  OP    CHB   INTN VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCONAN  ON    CHB   INTN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCONAP  ON    CH    INTN VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCONBN  ON    CH    INTP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCONBP  ON    CHB   INTP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 2 um: 30 kOhm at VCMI at ss_cold, so the pole into C_I and the comparator
+* sits well above the 1.8 MHz crossover
+XMCOPAN  OP    CHB   INTP VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCOPAP  OP    CH    INTP VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCOPBN  OP    CH    INTN VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCOPBP  OP    CHB   INTN VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCONAN  ON    CHB   INTN VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCONAP  ON    CH    INTN VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCONBN  ON    CH    INTP VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCONBP  ON    CHB   INTP VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * ---- wire estimates -------------------------------------------------------
 Cw_bsp   BSP   VSSA  8f

@@ -6,10 +6,11 @@ source [file join $root scripts loop.tcl]
 set env(SIGNOFF_VDD) 1.2
 
 # ---- synthetic conversion --------------------------------------------------
-# A record as the loop deck writes it: BIT, VBE1, VBE8, VINP, VINN and the two
-# C_I voltages, each as a time and value pair. BIT carries the given decisions,
-# VBE1 steps from 0.60 V to 0.62 V halfway through the count, and the C_I
-# voltages step by 1 mV a cycle in opposite directions.
+# A record as the loop deck writes it: BIT, VBE1, VBE8, VINP, VINN, the two
+# C_I voltages and VBEC, each as a time and value pair. BIT carries the given
+# decisions, VBE1 steps from 0.60 V to 0.62 V halfway through the count, VBEC
+# sits at 0.58 V, and the C_I voltages step by 1 mV a cycle in opposite
+# directions.
 
 proc synthetic_run {dir name bits {vdd 1.2}} {
     set tclk $loop::tclk
@@ -23,7 +24,7 @@ proc synthetic_run {dir name bits {vdd 1.2}} {
         set vbe1 [expr {$k < $n / 2 ? 0.60 : 0.62}]
         set dv [expr {1e-3 * $k}]
         puts $channel [join [list $t [expr {$bit * $vdd}] $t $vbe1 $t 0.545 \
-                                 $t 0.010 $t -0.010 $t $dv $t [expr {-$dv}]] " "]
+                                 $t 0.010 $t -0.010 $t $dv $t [expr {-$dv}] $t 0.58] " "]
     }
     close $channel
     set channel [open [file join $dir $name.meas] w]
@@ -45,6 +46,7 @@ same loop_count {dict get $run count} 6
 same loop_bits {dict get $run bits} {1 0 1 1 0 1 1 1}
 near loop_vbe1_mean {dict get $run vbe1} 0.61 1e-9
 near loop_vbe8_mean {dict get $run vbe8} 0.545 1e-9
+near loop_vbec_mean {dict get $run vbec} 0.58 1e-9
 near loop_vs {dict get $run vs} 0.020 1e-12
 # C_I voltages step 1 mV a cycle, with opposite signs on the two sides
 near loop_dvci {dict get $run dvci} 0.008 1e-9
@@ -81,3 +83,93 @@ refuses loop_short_record {loop::figures $loopdir few {cycles 12} \
 # a BIT level between the rails is no decision
 set log [synthetic_run $loopdir half {1 0 1 1} 0.6]
 refuses loop_half_level {loop::figures $loopdir half {cycles 4} $log} {neither}
+
+# ---- loaded against unloaded reference --------------------------------------
+# A probe record as the loop deck writes it: VBE1, VBE8, VBEC of the converter
+# and of the unloaded copy. The loaded dVBE is low by `first` in the first
+# cycle and by `rest` in the others; VBEC is 0.5 mV low throughout.
+
+proc synthetic_reference {dir name cycles first rest} {
+    set tclk $loop::tclk
+    set t0 [expr {($loop::resets + 0.5) * $tclk}]
+    set channel [open [file join $dir $name.ref] w]
+    for {set i 0} {$i <= 40 * ($cycles + 1)} {incr i} {
+        set t [expr {$t0 + $i * $tclk / 40.0}]
+        set k [expr {int(floor(($t - $t0) / $tclk))}]
+        set err [expr {$k == 0 ? $first : $rest}]
+        puts $channel [join [list $t [expr {0.600 - $err}] $t 0.545 $t 0.5895 \
+                                 $t 0.600 $t 0.545 $t 0.590] " "]
+    }
+    close $channel
+}
+
+synthetic_reference $loopdir probe 4 150e-6 -100e-6
+set ref [loop::reference $loopdir probe {cycles 4} 4]
+near reference_dvbe {dict get $ref dvbe} 0.055 1e-9
+near reference_worst {dict get $ref dvbe_err} -150e-6 1e-9
+near reference_vbec {dict get $ref vbec_err} -0.5e-3 1e-9
+# the worst by magnitude, in either order and with either sign
+synthetic_reference $loopdir probe 4 -100e-6 150e-6
+near reference_worst_swapped {dict get [loop::reference $loopdir probe {cycles 4} 4] dvbe_err} \
+    -150e-6 1e-9
+synthetic_reference $loopdir probe 4 100e-6 -150e-6
+near reference_worst_last {dict get [loop::reference $loopdir probe {cycles 4} 4] dvbe_err} \
+    150e-6 1e-9
+# the last three cycles leave the worst, first one out
+synthetic_reference $loopdir probe 4 150e-6 -100e-6
+near reference_last_cycles {dict get [loop::reference $loopdir probe {cycles 4} 3] dvbe_err} \
+    100e-6 1e-9
+same reference_resets {loop::resets_of {resets 7}} 7
+same reference_resets_default {loop::resets_of {}} $loop::resets
+
+# one reading a cycle, at 0.9 T, still finds the worst first cycle
+near reference_ends {dict get [loop::reference $loopdir probe {cycles 4} 4 {0.9}] dvbe_err} \
+    -150e-6 1e-9
+refuses reference_end_outside {loop::reference $loopdir probe {cycles 4} 4 {0.5 1.2}} {outside the cycle}
+refuses reference_too_many {loop::reference $loopdir probe {cycles 4} 5} {cycles asked}
+refuses reference_missing {loop::reference $loopdir noprobe {cycles 4} 4} {missing}
+set channel [open [file join $loopdir probe.ref] a]
+puts $channel "1e-3 0.5"
+close $channel
+refuses reference_garbled {loop::reference $loopdir probe {cycles 4} 4} {columns}
+
+# ---- node M and the CTAT charge ---------------------------------------------
+# M and the top plates sit on 0.55 V in phase 1; in phase 2 the P side's M
+# moves up by dp and the N side's down by dn while the tops stay.
+
+proc synthetic_bank {dir name cycles dp dn} {
+    set tclk $loop::tclk
+    set t0 [expr {($loop::resets + 0.5) * $tclk}]
+    set channel [open [file join $dir $name.m] w]
+    for {set i 0} {$i <= 40 * ($cycles + 1)} {incr i} {
+        set t [expr {$t0 + $i * $tclk / 40.0}]
+        set phase2 [expr {fmod(($t - $t0) / $tclk, 1.0) >= 0.5 - 1e-9}]
+        set mp [expr {0.55 + ($phase2 ? $dp : 0.0)}]
+        set mn [expr {0.55 - ($phase2 ? $dn : 0.0)}]
+        puts $channel [join [list $t $mp $t $mn $t 0.55 $t 0.55] " "]
+    }
+    close $channel
+}
+
+synthetic_bank $loopdir bank 4 0.020 0.020
+set bank [loop::ctat_charge $loopdir bank {cycles 4} 4 10e-15 0.2e-15]
+near bank_m_min {dict get $bank m_min} 0.53 1e-9
+near bank_m_max {dict get $bank m_max} 0.57 1e-9
+near bank_ratio_min {dict get $bank ratio_min} 1.0 1e-6
+near bank_ratio_max {dict get $bank ratio_max} 1.0 1e-6
+# half the charge on one side, either side
+synthetic_bank $loopdir bank 4 0.020 0.010
+near bank_half_n {dict get [loop::ctat_charge $loopdir bank {cycles 4} 4 10e-15 0.2e-15] ratio_min} \
+    0.5 1e-6
+synthetic_bank $loopdir bank 4 0.040 0.020
+set bank [loop::ctat_charge $loopdir bank {cycles 4} 4 10e-15 0.2e-15]
+near bank_double_p {dict get $bank ratio_max} 2.0 1e-6
+near bank_double_p_low {dict get $bank ratio_min} 1.0 1e-6
+near bank_double_p_mean {dict get $bank ratio_mean} 1.5 1e-6
+
+refuses bank_no_charge {loop::ctat_charge $loopdir bank {cycles 4} 4 10e-15 0.0} {no CTAT charge}
+refuses bank_missing {loop::ctat_charge $loopdir nobank {cycles 4} 4 10e-15 0.2e-15} {missing}
+set channel [open [file join $loopdir bank.m] a]
+puts $channel "1e-3 0.5 x"
+close $channel
+refuses bank_garbled {loop::ctat_charge $loopdir bank {cycles 4} 4 10e-15 0.2e-15} {columns|number}

@@ -21,7 +21,7 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
    kulon_bias   C_S array (TA) -----------+                    |   |
    PB,PBC ---> kulon_ref                  |                    |   |
       |        VBE1,VBE8 --> C_A array (TA)+--> top plates TX --+-> C_I --+
-      |          VBE1 -----> C_B bank (TB) -> M -> C_br -+      |         |
+      |        VBEC -------> C_B bank (TB) -> M -> C_br -+      |         |
       |                                                  |      |         |
       +--IOTA--> kulon_ota <-- chopper <-- S_P,S_N <-----+      |         |
                      |                                          |         |
@@ -32,15 +32,22 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
                                    phases, DAC and CTAT selects, chopper
 ```
 
+The cells are listed in the table below.
+
 | cell | function |
 |---|---|
-| kulon_bias | npn13G2 dVBE/R PTAT current, cascoded PMOS mirror, start-up leg, 100 nA for the OTA |
-| kulon_ref | 1:8 npn13G2 pair (eight separate unit devices) at 80 nA each: VBE1, VBE8 |
+| kulon_bias | npn13G2 dVBE/R PTAT current, cascoded PMOS mirror, start-up leg, 100 nA for the OTA; drawn (layout/core.tcl) |
+| kulon_ref | 1:8 npn13G2 pair at 80 nA a leg (VBE1, VBE8, eight separate unit devices in a 3x3 common centroid) and a CTAT leg of its own (VBEC) for the C_B lines; drawn |
 | kulon_ota | fully differential folded cascode, NMOS input, switched-capacitor CMFB, makes VCMI |
 | kulon_comp | StrongARM comparator with SR latch, which holds the decision d for BIT and the DAC |
-| kulon_phase | non-overlapping phases from current-starved delay stages, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode; 166 transistors |
-| kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), choppers, C_I = 0.5 pF, T-switch reset |
+| kulon_phase | non-overlapping phases from current-starved delay stages, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode, d held at 1 in reset; 168 transistors |
+| kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), choppers (2 um) and top-plate switches (1 um), C_I = 0.5 pF, T-switch reset |
 | kulon_adc | top level with wire estimates (not a listed leaf) |
+
+RST must be released with a rising edge of CLK (a controller clocked on
+that edge does so); the first counted cycle starts with that phase 1. A
+release inside phase 2 moves the DAC and bank lines while P2 is high
+(design review F2).
 
 ## 2. Results
 
@@ -87,41 +94,51 @@ Other figures of the first cut, from single bench runs:
 
 Two commands do all the set-up on a fresh machine of this project's kind
 and then work. Each first runs `scripts/setup.sh`, which installs Tcl and
-make from Debian where they are missing and checks for ngspice, signoff and
-the kit.
+make from Debian where they are missing and checks for ngspice, Magic,
+signoff and the kit.
 
-    make main     # whole loop on transistors at tt, prints its count
-    make check    # the script tests; .ci/run calls this, then signs off
+    make main     # draws the core, then the whole loop on transistors at tt, prints its count
+    make check    # the script tests; .ci/run calls this, draws the core, then signs off
 
-`make main` runs the 256-cycle conversion of the loop bench at tt and
-prints its count, count error, supply current and CPU time; it takes
-about 51 to 60 minutes of CPU, so in CI it ends at the bench's limit
-(design note 4.1). `make states` runs the five state cases at tt. `make loop-fine` runs
-the same conversion with a Newton tolerance of 1e-5, about 70 minutes on
-one core, which is too long for CI; run outside CI with the earlier cells, it stopped at 826.2 us
-(design note 4.1).
-`make BENCH-CORNER` (for example `make ota-ss_cold`) runs one bench at one
-corner through `signoff sim`. `bash .ci/run` is what CI runs: the tests,
-then `signoff run` on every configuration in `signoff/`, then the pending
-list.
+`make main` draws the reference core (`make layout`) and runs the
+256-cycle conversion of the loop bench at tt, printing its count, count
+error, supply current and CPU time; it takes about 51 to 60 minutes of
+CPU, so in CI it ends at the bench's limit (design note 4.1). `make
+states` runs the five state cases at tt. `make loop-fine` runs the same
+conversion with a Newton tolerance of 1e-5, about 70 minutes on one core,
+which is too long for CI; run outside CI with the earlier cells, it
+stopped at 826.2 us (design note 4.1). `make BENCH-CORNER` (for example
+`make ota-ss_cold`) runs one bench at one corner through `signoff sim`.
+`make crossed` runs the block benches at the crossed corners of
+`sweeps/crossed.toml`, outside CI (section 2.2). `make refload-schematic`
+runs the refload bench at ss_cold on the schematic core. `make png`
+redraws `doc/core_layout.png` from the GDS (generated by
+`scripts/core_png.py`). `bash .ci/run` is what CI runs: the tests, the
+layout, then `signoff run` on every configuration in `signoff/`, then the
+pending list.
 
 The project needs `signoff`, the sign-off command installed on the
 machine. Its last line is the verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
-ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT` come with the machine
-image.
+ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`) and the IHP
+SG13G2 kit under `PDK_ROOT` come with the machine image.
 
 ## 4. Tree
+
+The folders hold the following.
 
 | path | content |
 |---|---|
 | spice/ | one hand-written subcircuit a cell, and the top level |
-| benches/ | ngspice decks (bias, ota, comp, phase) and Tcl command benches (tc, loop, states; offset, not yet in the configuration) |
-| scripts/ | measurement procedures (TC fit, charge balance, count error, residue readout) |
+| layout/ | core.tcl, the Magic script that draws kulon_bias and kulon_ref |
+| benches/ | ngspice decks (bias, ota, comp, phase) and Tcl command benches (tc, refload, loop, states, offset, match) |
+| scripts/ | measurement procedures (TC fit, charge balance, count error, residue readout, reference load, offset readout), bench phase waveforms, set-up, the layout picture |
+| sweeps/ | crossed.toml, block benches at crossed corners (outside CI) |
 | tests/ | script tests (`tests/run.tcl`), made-up inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | configurations (kulon.toml for the macro, core.toml for the drawn reference core), locked limits, pending list |
-| doc/ | design review table, design notes |
+| doc/ | design review table, design notes, layout picture |
 
 The npn13G2 model card is validated for VBE from 0.65 to 0.96 V; the
 reference core runs at 0.44 to 0.71 V, so every figure that rests on the
-core's VBE (tc, loop, offset) rests on the card outside its validated range.
+core's VBE (tc, refload, loop, offset, match) rests on the card outside
+its validated range.
