@@ -2,7 +2,8 @@
 # tc.tcl  V_REF temperature coefficient over every trim code
 # ----------------------------------------------------------------------------
 # signoff command bench: the reference core and its bias in DC over
-# -40..85 C, capacitors read from the netlist under test.
+# -40..85 C (the drawn core, extracted), with the capacitor ratios of
+# kulon_sc.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
@@ -33,9 +34,11 @@ if {[catch {
     foreach row $rows { lappend dvbes [expr {[lindex $row 1] - [lindex $row 3]}] }
     kulon::check_sweep $temps
 
-    # ---- capacitors of the netlist -----------------------------------------
+    # ---- capacitors of kulon_sc --------------------------------------------
+    # kulon_sc is not drawn, so its schematic is its netlist; the bench lists
+    # only the drawn core, which it simulates extracted
     set carea [kulon::header_carea $env(SIGNOFF_HEADER)]
-    set caps  [kulon::subckt_caps $env(SIGNOFF_NETLIST) kulon_sc $carea]
+    set caps  [kulon::subckt_caps [file join $root spice kulon_sc.spice] kulon_sc $carea]
 
     # ---- every code ---------------------------------------------------------
     set tc_ptat [kulon::tc_ppm $temps $dvbes]

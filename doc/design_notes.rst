@@ -350,6 +350,19 @@ simulations in ngspice with the kit's models.
     is not shown to cause the stops. The extraction cannot carry the
     parameter, so the difference is listed (npn-selft).
 
+5.7 Whole-loop runs on the extracted core stop after the reset
+    In the first CI run of this tree, the loop bench stopped with
+    "timestep too small" 4.0 us after RST fell at ss_cold (84.1 us) and
+    2.0 us after at ff_hot (82.0 us), the slc state run at tt 7.8 us after,
+    and the main conversion at tt at 355.5 us; the other four state runs
+    converted (ctat_minus, ctat_plus, cal_slc0 and cal_slc1, within 0.93
+    counts of their balance). The previous tree, with the schematic core,
+    the narrow switches and no CTAT leg, ran the ff_hot conversion to
+    109.4 us and the main one at tt to 1002.8 us without a stop. A copy of the ff_hot deck with selft=0 on
+    the extracted npn stopped as well, at 89.9 us, so the self-heating
+    alone does not explain it. The stop is of the kind of note 4.1; it is
+    not traced further here.
+
 6. Switches and offset
 ----------------------
 

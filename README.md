@@ -51,44 +51,72 @@ release inside phase 2 moves the DAC and bank lines while P2 is high
 
 ## 2. Results
 
-The table below gives every figure of the specification's rows that this
-tree produces today, with the run that made it and whether it comes from the
-schematic, the model or an extracted layout. Rows that are not met or not
-built yet are in `signoff/pending`, which CI prints.
+### 2.1 Sign-off rows
 
-The figures below come from `signoff run signoff/kulon.toml` on a clean
-clone (the CI run of this tree), unless the run column names a `signoff sim`
-bench run; all are schematic simulations in ngspice with the kit's models.
-Nothing here comes from the model or from an extracted layout yet.
+The table below gives every figure of the specification's rows, and of the
+project's own rows, that this tree produces today, each with its run and
+whether it comes from the schematic, the model or an extracted layout.
+"CI run" is `signoff run` on a clean clone of this tree with an empty
+HOME (`.ci/run`, 31 minutes of wall time on 8 cores). kulon_bias and
+kulon_ref are simulated from their extracted layout in every bench of both
+configurations; the other cells from their schematics. Rows that are not
+met or not built yet are in `signoff/pending`, which CI prints. Nothing
+comes from the model yet.
 
-| row | limit | figure | corner | run | status |
+| row | limit | figure (tt / ss_cold / ff_hot) | netlist | run | status |
 |---|---|---|---|---|---|
-| tc_low, lowest V_REF TC over the trim codes | <= 3000 ppm/C | 2632.9 ppm/C | tt | signoff run, tc bench | met on the schematic; the extracted core is pending |
-| tc_high, highest V_REF TC over the trim codes | >= 4000 ppm/C | 4695.9 ppm/C | tt | signoff run, tc bench | met on the schematic; the extracted core is pending |
-| ota_pm, worst of phi1 hold, phi2 transfer, reset | >= 60 deg | 65.81 deg (worst, ss_cold), 66.40 deg (best) | all | signoff run, ota bench | met |
-| cmfb_pm | >= 45 deg | 80.97 deg (worst, ss_cold), 83.49 deg (best) | all | signoff run, ota bench | met |
-| bias_startup, worst of supply ramp and dead state | <= 500 us | 53.5 us (worst, ss_cold), 31.0 us (best) | all | signoff run, bias bench | met |
-| core_startup (drawn core) | <= 500 us | met on the schematic only | all | signoff run signoff/core.toml | pending: the core is not drawn |
-| phase_decode, phase_gap, phase_early (project rows) | 0 errors, >= 1 ns, >= 1 ns | 0 errors; gap 2.25 ns and lead 1.81 ns (worst, ff_hot) | all | signoff run, phase bench | met |
-| loop_tt, supply_current | 2 counts, 4 uA | no value: the main conversion runs without a stop but does not finish within the bench's 55-minute limit (it reached 1002.8 us of 1082 us) | tt | signoff run, loop bench | pending (loop-cpu, design note 4.1) |
-| loop (all corners) | 2 counts | no value at ss_cold and ff_hot: the runs stop with "timestep too small" at 4.59 us (supply ramp) and 109.4 us | all | signoff run, loop bench | pending (design notes 4.1, 4.10) |
-| loop_states (project row) | 2 counts | no value: ctat_plus stops at 87.9 us; the other four runs converted, within 0.86 (ctat_minus, count 91 of 128), 1.26 (slc, 42 of 128) and 0.00 counts (cal_slc0 and cal_slc1, 32 of 64) of their balance, worked out from the run's records with the bench's own balance | tt | signoff run, states bench | pending |
+| tc_low, lowest V_REF TC over the trim codes | <= 3000 ppm/C | 2632.9 ppm/C (tt) | extracted core, kulon_sc capacitor ratios | CI run, tc bench | met |
+| tc_high, highest V_REF TC over the trim codes | >= 4000 ppm/C | 4695.9 ppm/C (tt) | extracted core | CI run, tc bench | met |
+| ota_pm, worst of phi1 hold, phi2 transfer, reset | >= 60 deg | 69.95 / 67.54 / 70.59 deg | schematic, real switches | CI run, ota bench | met |
+| cmfb_pm | >= 45 deg | 81.86 / 81.18 / 82.57 deg | schematic | CI run, ota bench | met |
+| bias_startup, worst of supply ramp and dead state | <= 500 us | 53.3 / 101.1 / 38.8 us | extracted core | CI run, bias bench | met |
+| core_startup (configuration core) | <= 500 us | 53.3 / 101.1 / 38.8 us | extracted core | CI run, signoff/core.toml, with DRC and LVS clean | met, SIGNOFF PASS |
+| dvbe_match (own row), dVBE tracking after a 27 C trim, worst of 16 samples | <= 0.33 % | 0.1039 % (sample 2, tt) | extracted core | CI run, match bench | met |
+| ref_load (own row), dVBE under the SC load | <= 0.1 % | 0.0027 / 0.056 / 0.049 % | extracted core, schematic rest | CI run, refload bench | met |
+| ota_settle (own row), phase 2 residue at TA = 31 | <= 100 ppm | 0.88 / 2.02 / 11.0 ppm | schematic | CI run, ota bench | met |
+| phase_decode, phase_gap, phase_early (own rows) | 0, >= 1 ns, >= 1 ns | 0; gap 2.90 / 3.75 / 2.25 ns; lead 2.35 / 3.05 / 1.81 ns | schematic | CI run, phase bench | met |
+| offset_precal (stretch, no limit) | | 3 sigma -1300 to +1404 uV (mean 52 uV, sigma 451 uV, 16 samples, tt) | extracted core, schematic rest | CI run, offset bench | printed (chop-timing) |
+| loop_tt, supply_current | 2 counts, 4 uA | no value: the main conversion stopped with "timestep too small" at 355.5 us | extracted core, schematic rest | CI run, loop bench | pending (design notes 4.1, 5.7) |
+| loop (all corners) | 2 counts | no value: ss_cold and ff_hot stopped 4.0 and 2.0 us after RST fell | as above | CI run, loop bench | pending |
+| loop_states (own row) | 2 counts | no value: slc stopped at 87.9 us; ctat_minus 45 of 64 (0.93 counts from its balance), ctat_plus 42 of 64 (0.02), cal_slc0 and cal_slc1 16 of 32 (0.00), worked out from the run's records with the bench's own balance | as above | CI run, states bench | pending |
 | gain_error, offset_cal, inl, dr, model_agree | see lock | not built | | | pending |
 | logic_bench, logic_reset, flow_* | see lock | not built | | | pending |
 
-Other figures of the first cut, from single bench runs:
+### 2.2 Other figures
+
+The following figures come from the same CI run unless the run column
+names a `signoff sim` bench run.
 
 | figure | value | run |
 |---|---|---|
-| dVBE of the 1:8 pair at 27 C, its TC | 55.04 mV, 3494 ppm/C | tc bench, `signoff sim ... tc --corner tt` |
-| code nearest 3500 ppm/C | TB = 0 (CTAT off), 3494 ppm/C; largest TC step between codes 15.9 ppm/C | tc bench, tt |
-| OTA A0, phi2 crossover, VDDA current | 78.5 dB, 1.79 MHz, 1.53 uA | ota bench, tt |
-| VCMI | 0.545 V | ota bench, tt |
-| comparator offset, decision time at 1 mV, current | 0.00 mV, 2.0 ns, 0.019 uA | comp bench, tt (no mismatch) |
-| phase non-overlap gap, top-plate lead, CLK to P1D, current | 2.90 ns, 2.35 ns, 14.6 ns, 0.19 uA | phase bench, `signoff sim ... phase --corner tt` |
-| phase current at ss_cold and ff_hot | 0.17 uA, 0.36 uA | phase bench at those corners |
-| whole-loop cost | about 2200 Newton iterations a cycle over 445 PSP devices (16 cycles, tt, default tolerances); 1340 at trtol 100 | loop deck runs outside CI (design note 4.6) |
-| whole conversions at ss_cold and ff_hot | count 188 and 166, count_err 0.71 and 1.12 counts, 1.51 and 2.92 uA, 3343 and 3239 s of CPU | loop bench, `signoff sim ... loop --corner ss_cold` and `ff_hot`, before the last two cell changes of design note 4.1 |
+| dVBE of the 1:8 pair at 27 C, its TC | 55.04 mV, 3494 ppm/C | CI run, tc bench, extracted core |
+| code nearest 3500 ppm/C | TB = 0 (CTAT off), 3494 ppm/C; largest TC step between codes 15.9 ppm/C | CI run, tc bench, extracted core |
+| OTA A0, VDDA current, VCMI (tt / ss_cold / ff_hot) | 78.0 / 80.0 / 73.3 dB; 1.63 / 1.25 / 1.98 uA; 0.545 / 0.583 / 0.506 V | CI run, ota bench, schematic |
+| node M at TA = 31, TB = 7 (lowest, highest) and CTAT charge per phase 2 against C_B' VBEC | 0.41 to 0.68 V, 0.998 (tt); 0.41 to 0.74 V, 0.998 (ss_cold); 0.40 to 0.63 V, 0.996 (ff_hot) | CI run, refload bench |
+| VBEC under load against the unloaded leg | -18 / +26 / -844 uV (tt / ss_cold / ff_hot; off-switch leakage at ff_hot, under 0.013 % of V_REF) | CI run, refload bench |
+| OTA and comparator input offsets, 16 samples, tt | OTA mean 507 uV, sigma 1452 uV; comparator mean 0.68 mV, sigma 4.45 mV | CI run, offset bench (about 77 s of CPU a sample) |
+| drawn core | kulon_bias 68.5 x 87.0 um (5964 um2), kulon_ref 52.5 x 59.7 um (3135 um2); extracted wiring 277 and 95 fF | CI run, signoff/core.toml; picture in `doc/core_layout.png` |
+| phase generator | 168 transistors; 0.19 / 0.17 / 0.36 uA | phase bench, `signoff sim ... phase` |
+| comparator decision time at 1 mV, current | 2.0 ns, 0.019 uA | comp bench, `signoff sim ... comp --corner tt` (no mismatch) |
+
+### 2.3 Crossed corners
+
+`make crossed` runs the block benches outside CI at six crossed corners of
+`sweeps/crossed.toml`: slow and cold at 1.32 V (ss_cold_hv), slow and hot
+at 1.14 V (ss_hot_lv), fast and hot at 1.14 V (ff_hot_lv), fast and cold
+at 1.32 V (ff_cold_hv), and slow transistors with fast passives and npn at
+-40 C (ss_cold_bcs) or fast transistors with slow ones at 85 C
+(ff_hot_wcs), each with the input common mode of its temperature. Its
+last run, on the cells of this tree, gave the results below; no row
+failed.
+
+| bench | figure over the six corners | worst corner |
+|---|---|---|
+| bias (extracted core) | bias_startup 44.8 to 266.4 us (limit 500) | ff_cold_hv (dead-state start) |
+| ota (schematic) | ota_pm 66.39 to 72.05 deg (limit 60), cmfb_pm 81.24 to 82.58 deg (limit 45), settle_ppm 0 to 7.9 ppm | ss_cold_bcs |
+| comp (schematic) | decision time 1.58 to 2.98 ns, current 14 to 39 nA | ss_cold_bcs |
+| phase (schematic) | 0 errors; gap 1.75 to 4.52 ns, lead 1.36 to 3.80 ns (limits 1 ns) | ff_cold_hv |
+| refload (extracted core, schematic rest) | ref_load 0.0016 to 0.0697 % (limit 0.1); node M 0.37 to 0.76 V; CTAT charge 0.996 to 0.998 of C_B' VBEC | ff_hot_wcs (off-switch leakage) |
 
 ## 3. Set-up and use
 
