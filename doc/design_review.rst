@@ -42,9 +42,10 @@ main conversion runs in the ``loop`` bench.
      - blocks end codes
      - M resets to VCMI with the top plates; C_M of about 300 fF keeps the
        step of M under 0.17 V at the largest unit.
-     - ``states`` bench cases ctat_minus and ctat_plus (TB = 7, both POL)
-       at tt; the deck printing min and max of M at ss_cold and ff_hot is
-       not written yet (pending ``R2-deck``).
+     - ``refload`` bench at TB = 7, both POL, every corner: node M stays
+       between 0.40 and 0.74 V and the CTAT charge through C_br is 0.996
+       to 0.998 of C_B' VBEC (CI run); ``states`` bench cases ctat_minus
+       and ctat_plus at tt.
    * - R3
      - Dynamic range at 85 C misses 70 dB when the full scale follows the
        C_A code and OTA and reference noise are left out.
