@@ -18,8 +18,7 @@ proc loop::resets_of {options} {
 }
 
 # Deck for one conversion. Options: current (A in the shunt), cycles, ta, tb,
-# pol, cal, slc; resets and probe (1 adds an unloaded copy of the reference
-# core) if given. The clock rises at (k + 1/2) T. RST falls 2 ns after the
+# pol, cal, slc, and resets if given. The clock rises at (k + 1/2) T. RST falls 2 ns after the
 # clock rises at t0, at the end of the reset cycles, as a controller clocked
 # on that edge releases it: a release inside phase 2 would move the DAC and
 # bank lines while P2 is high (design review F2). Cycle k of the count
@@ -51,21 +50,7 @@ proc loop::deck {name options} {
         }
     }
     lappend comb "$tclk 0"
-    set probe ""
-    set probe_save ""
-    if {[dict exists $options probe] && [dict get $options probe]} {
-        set probe [string map [list @NAME@ $name] {* unloaded copy of the reference core on a supply of its own, the
-* reference against which the loaded VBE nodes are read
-Vddu  vsrcu 0     PWL(0 0 10u {vdd})
-Rddu  vsrcu VDDU  2
-Xbiasu VDDU 0     PBU PBCU IOTAU  kulon_bias
-Xrefu VDDU  0     PBU PBCU VBE1U VBE8U VBECU  kulon_ref
-* OTA bias input stand-in: diode-connected NMOS
-XMotau IOTAU IOTAU 0 0  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.save v(VBE1U) v(VBE8U) v(VBECU)}]
-        set probe_save "wrdata $name.ref v(xadc.vbe1) v(xadc.vbe8) v(xadc.vbec) v(VBE1U) v(VBE8U) v(VBECU)"
-    }
-    set map [list @COMB@ [join $comb " "] @NAME@ $name @PROBE@ $probe @PROBESAVE@ $probe_save @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
+    set map [list @COMB@ [join $comb " "] @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
                  @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @CURRENT@ [dict get $options current] @TCLK@ $tclk \
                  @TRST@ $trst @TRST2@ [expr {$trst + 5e-9}] \
@@ -107,7 +92,6 @@ Rrst  srst  RST   1k
 @PINS@
 Xadc  VDDA 0 VINP VINN CLK RST CAL SLC POL TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2 BIT  kulon_adc
 Cbit  BIT   0     5f
-@PROBE@
 .save v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) i(Vdd)
 +     v(xadc.xsc.sxp) v(xadc.xsc.sxn) v(xadc.intp) v(xadc.intn) v(xadc.vbec)
 .control
@@ -115,7 +99,6 @@ tran 10n @TEND@ 0 20n
 meas tran iavg avg i(Vdd) from=@T0@ to=@T1@
 print iavg > @NAME@.meas
 wrdata @NAME@.dat v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) v(xadc.xsc.sxp)-v(xadc.intn) v(xadc.xsc.sxn)-v(xadc.intp) v(xadc.vbec)
-@PROBESAVE@
 rusage all
 .endc
 .end
@@ -210,9 +193,10 @@ proc loop::balance {cases} {
     return $result
 }
 
-# Loaded against unloaded reference of a probed run: VBE1, VBE8 and VBEC of
-# kulon_adc against the unloaded copy at the end of phi1 and of phi2 of the
-# last `last` counted cycles, read at the fractions `ends` of the cycle.
+# Loaded against unloaded reference of a run that records VBE1, VBE8 and
+# VBEC of the converter and of an unloaded copy of the core (name.ref, as
+# the refload bench writes it), at the end of phi1 and of phi2 of the last
+# `last` counted cycles, read at the fractions `ends` of the cycle.
 # Returns the worst dVBE error and VBEC error (loaded minus unloaded, V,
 # with sign) and the means of the unloaded dVBE and VBEC.
 proc loop::reference {dir name options last {ends {0.45 0.95}}} {
@@ -254,7 +238,7 @@ proc loop::largest {values} {
     return $pick
 }
 
-# Node M and the CTAT charge of a probed run, from a record of v(MP),
+# Node M and the CTAT charge of a refload run, from a record of v(MP),
 # v(MN), v(TP), v(TN) over the last `last` counted cycles: the lowest and
 # highest M, and the charge through C_br in each phase 2 (the change of
 # C_br's voltage from the end of phase 1, when M and the top plate are both

@@ -85,22 +85,33 @@ set log [synthetic_run $loopdir half {1 0 1 1} 0.6]
 refuses loop_half_level {loop::figures $loopdir half {cycles 4} $log} {neither}
 
 # ---- loaded against unloaded reference --------------------------------------
-# A probe record as the loop deck writes it: VBE1, VBE8, VBEC of the converter
-# and of the unloaded copy. The loaded dVBE is low by `first` in the first
-# cycle and by `rest` in the others; VBEC is 0.5 mV low throughout.
+# A record of the refload bench: VBE1, VBE8, VBEC of the converter and of
+# the unloaded copy, each as a time and value pair. The loaded dVBE is low by
+# `first` in the first cycle and by `rest` in the others; VBEC is 0.5 mV low
+# throughout.
 
-proc synthetic_reference {dir name cycles first rest} {
+# Writes 40 rows a cycle from t0 on; `row` gives the values from the cycle
+# number and the fraction of the cycle.
+proc synthetic_record {path cycles row} {
     set tclk $loop::tclk
     set t0 [expr {($loop::resets + 0.5) * $tclk}]
-    set channel [open [file join $dir $name.ref] w]
+    set channel [open $path w]
     for {set i 0} {$i <= 40 * ($cycles + 1)} {incr i} {
         set t [expr {$t0 + $i * $tclk / 40.0}]
         set k [expr {int(floor(($t - $t0) / $tclk))}]
-        set err [expr {$k == 0 ? $first : $rest}]
-        puts $channel [join [list $t [expr {0.600 - $err}] $t 0.545 $t 0.5895 \
-                                 $t 0.600 $t 0.545 $t 0.590] " "]
+        set fraction [expr {$i % 40 / 40.0}]
+        set line {}
+        foreach value [apply $row $k $fraction] { lappend line $t $value }
+        puts $channel [join $line " "]
     }
     close $channel
+}
+
+proc synthetic_reference {dir name cycles first rest} {
+    synthetic_record [file join $dir $name.ref] $cycles [list {k fraction} [format {
+        set err [expr {$k == 0 ? %s : %s}]
+        list [expr {0.600 - $err}] 0.545 0.5895 0.600 0.545 0.590
+    } $first $rest]]
 }
 
 synthetic_reference $loopdir probe 4 150e-6 -100e-6
@@ -138,17 +149,10 @@ refuses reference_garbled {loop::reference $loopdir probe {cycles 4} 4} {columns
 # moves up by dp and the N side's down by dn while the tops stay.
 
 proc synthetic_bank {dir name cycles dp dn} {
-    set tclk $loop::tclk
-    set t0 [expr {($loop::resets + 0.5) * $tclk}]
-    set channel [open [file join $dir $name.m] w]
-    for {set i 0} {$i <= 40 * ($cycles + 1)} {incr i} {
-        set t [expr {$t0 + $i * $tclk / 40.0}]
-        set phase2 [expr {fmod(($t - $t0) / $tclk, 1.0) >= 0.5 - 1e-9}]
-        set mp [expr {0.55 + ($phase2 ? $dp : 0.0)}]
-        set mn [expr {0.55 - ($phase2 ? $dn : 0.0)}]
-        puts $channel [join [list $t $mp $t $mn $t 0.55 $t 0.55] " "]
-    }
-    close $channel
+    synthetic_record [file join $dir $name.m] $cycles [list {k fraction} [format {
+        set phase2 [expr {$fraction >= 0.5}]
+        list [expr {0.55 + ($phase2 ? %s : 0.0)}] [expr {0.55 - ($phase2 ? %s : 0.0)}] 0.55 0.55
+    } $dp $dn]]
 }
 
 synthetic_bank $loopdir bank 4 0.020 0.020
