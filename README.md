@@ -57,7 +57,7 @@ The table below gives every figure of the specification's rows, and of the
 project's own rows, that this tree produces today, each with its run and
 whether it comes from the schematic, the model or an extracted layout.
 "CI run" is `signoff run` on a clean clone of this tree with an empty
-HOME (`.ci/run`, 32 minutes of wall time on 8 cores, exit 0). kulon_bias and
+HOME (`.ci/run`, 33 minutes of wall time on 8 cores, exit 0). kulon_bias and
 kulon_ref are simulated from their extracted layout in every bench of both
 configurations; the other cells from their schematics. Rows that are not
 met or not built yet are in `signoff/pending`, which CI prints. Nothing
