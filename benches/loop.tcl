@@ -23,6 +23,8 @@ if {[catch {
 
 puts [format "count = %d" [dict get $main count]]
 puts [format "count_err = %.3f" [dict get $main err]]
+puts [format "resid_err = %.4f" [expr {abs([dict get $main resid])}]]
+puts [format "resid_signed = %.4f" [dict get $main resid]]
 puts [format "ia_ua = %.4f" [dict get $main ia_ua]]
 puts [format "cpu_s = %.1f" [dict get $main cpu_s]]
 puts [format "vs_mv = %.4f" [expr {1e3 * [dict get $main vs]}]]

@@ -254,6 +254,18 @@ proc kulon::residue_input {dvci ones n ca cs vref ci} {
     return [expr {($ca * $vref * (2.0 * $ones - $n) - $ci * $dvci) / ($n * $cs)}]
 }
 
+# Charge-balance residual of a conversion in counts, with its sign: the count
+# corrected by the residue on C_I, ones - C_I dvci / (2 C_A V_REF), less the
+# balance n (1 + x) / 2 with x = C_S V_S / (C_A V_REF). Unlike count_err it
+# resolves a fraction of a count, so it sees a gain or a leak of the loop.
+proc kulon::residue_counts {dvci ones n vs ca cs vref ci} {
+    if {$n <= 0 || $ca <= 0.0 || $vref <= 0.0} {
+        error "residue needs cycles, a positive C_A and a positive V_REF"
+    }
+    set reference [expr {2.0 * $ca * $vref}]
+    return [expr {$ones - $ci * $dvci / $reference - $n * (1.0 + $cs * $vs / ($ca * $vref)) / 2.0}]
+}
+
 # ---- capacitors of the netlist ---------------------------------------------
 
 # cap_cmim as the kit models it: area term plus 40 aF/um of perimeter.

@@ -4,17 +4,42 @@
 
 namespace eval loop {
     variable tclk     3.90625e-6
-    variable resets   20
+    # reset cycles a corner needs for the bias, the reference and the CMFB
+    # to settle (design note 7.3); a corner not listed takes the longest
+    variable resets   {tt 20 ss_cold 20 ff_hot 20}
+    # the controller toggles CHOP every 8 cycles (f_S/16)
+    variable chop     8
     variable root     [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Reset cycles of a run: option resets, else the default.
+# Reset cycles of a run: option resets, else the corner's.
 proc loop::resets_of {options} {
     variable resets
+    global env
     if {[dict exists $options resets]} {
         return [dict get $options resets]
     }
-    return $resets
+    if {[info exists env(SIGNOFF_CORNER)] && [dict exists $resets $env(SIGNOFF_CORNER)]} {
+        return [dict get $resets $env(SIGNOFF_CORNER)]
+    }
+    return [tcl::mathfunc::max {*}[dict values $resets]]
+}
+
+# PWL points of CHOP over a run: low in reset, toggled 2 ns after the rise
+# of CLK that starts every chop-th counted cycle, as the controller does.
+proc loop::chop_pwl {t0 cycles high} {
+    variable tclk
+    variable chop
+    set points [list 0 0]
+    set level 0
+    for {set k $chop} {$k < $cycles} {incr k $chop} {
+        set t [expr {$t0 + $k * $tclk + 2e-9}]
+        set next [expr {1 - $level}]
+        lappend points [format %.12e $t] [expr {$level ? $high : 0}] \
+                       [format %.12e [expr {$t + 5e-9}]] [expr {$next ? $high : 0}]
+        set level $next
+    }
+    return $points
 }
 
 # Deck for one conversion. Options: current (A in the shunt), cycles, ta, tb,
@@ -43,14 +68,8 @@ proc loop::deck {name options} {
     if {[info exists env(KULON_RELTOL)]} {
         set fine ".option reltol=[kulon::number $env(KULON_RELTOL) KULON_RELTOL]"
     }
-    set comb {}
-    foreach edge [list 0.0 [expr {$tclk / 2}]] {
-        for {set k 0} {$k <= 30} {incr k} {
-            lappend comb [format "%.12e 0" [expr {$edge + $k * 1e-9}]]
-        }
-    }
-    lappend comb "$tclk 0"
-    set map [list @COMB@ [join $comb " "] @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
+    set chop [chop_pwl $t0 [dict get $options cycles] "{vdd}"]
+    set map [list @CHOP@ $chop @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
                  @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @CURRENT@ [dict get $options current] @TCLK@ $tclk \
                  @TRST@ $trst @TRST2@ [expr {$trst + 5e-9}] \
@@ -60,16 +79,13 @@ proc loop::deck {name options} {
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/kulon_adc.spice
-* Time steps of the whole loop (design notes 4.1 and 4.6). The count rests
-* on settled charge, which gear integration conserves at any step, so the
-* truncation tolerance is loose (trtol 100) and the step is at most 20 ns.
-.option trtol=100
-* Vstep places time points 1 ns apart in the 30 ns after each clock edge,
-* where the phase logic and comparator switch, so that no step crosses a
-* logic edge whole; it is connected to nothing of the IP. A Newton step
-* that sends a node past a rail can end the run (design note 4.1).
-Vstep step  0     PWL(@COMB@) r=0 td={3.5*@TCLK@}
-Rstep step  0     1k
+* Numerics of the whole loop (design notes 4.1 and 7.2). cshunt puts 10 fF
+* from every node to ground, a uniform wire estimate on top of the cells'
+* own: it keeps the small logic nodes from being thrown past a rail by one
+* Newton step, which the compiled MOS models cannot recover from. trtol 10
+* lets the truncation error cut the step before each edge, where trtol 100
+* left Newton failure as the only step control. Step at most 20 ns.
+.option trtol=10 cshunt=1e-14
 @FINE@
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the
@@ -88,9 +104,12 @@ Vclk  sclk  0     PULSE(0 {vdd} {3.5*@TCLK@} 5n 5n {@TCLK@/2-5n} @TCLK@)
 Rclk  sclk  CLK   1k
 Vrst  srst  0     PWL(0 0 10u {vdd} @TRST@ {vdd} @TRST2@ 0)
 Rrst  srst  RST   1k
+* chopper state from the controller, every 8 cycles
+Vchop schop 0     PWL(@CHOP@)
+Rchop schop CHOP  1k
 * static pins, high ones on the supply ramp
 @PINS@
-Xadc  VDDA 0 VINP VINN CLK RST CAL SLC POL TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2 BIT  kulon_adc
+Xadc  VDDA 0 VINP VINN CLK RST CAL SLC POL CHOP TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2 BIT  kulon_adc
 Cbit  BIT   0     5f
 .save v(BIT) v(xadc.vbe1) v(xadc.vbe8) v(VINP) v(VINN) i(Vdd)
 +     v(xadc.xsc.sxp) v(xadc.xsc.sxn) v(xadc.intp) v(xadc.intn) v(xadc.vbec)
@@ -166,6 +185,7 @@ proc loop::balance {cases} {
     global env
     set carea [kulon::header_carea $env(SIGNOFF_HEADER)]
     set caps  [kulon::subckt_caps $env(SIGNOFF_NETLIST) kulon_sc $carea]
+    set ci [expr {([lindex [dict get $caps xcip] 0] + [lindex [dict get $caps xcin] 0]) / 2.0}]
     # shunt current that drops the input voltage at this temperature
     set shunt [expr {0.020 * (1.0 + 3.5e-3 * ($env(SIGNOFF_TEMP) - 27.0))}]
     set options [dict create]
@@ -187,10 +207,18 @@ proc loop::balance {cases} {
         set vs [expr {[dict get $case cal] ? 0.0
                       : ([dict get $case slc] ? -1.0 : 1.0) * [dict get $run vs]}]
         set err [kulon::count_err [dict get $run count] [dict get $run cycles] $vs $ratio 1.0 $vref]
-        dict set result $name [dict merge $run [dict create err $err \
+        set resid [kulon::residue_counts [dict get $run dvci] [dict get $run count] \
+                       [dict get $run cycles] $vs [side_mean $design ca] [side_mean $design cs] \
+                       $vref $ci]
+        dict set result $name [dict merge $run [dict create err $err resid $resid \
                                    fs [expr {$ratio * $vref}] dvbe $dvbe]]
     }
     return $result
+}
+
+# Mean over the two sides of one capacitor of a kulon::sc_design.
+proc loop::side_mean {design key} {
+    return [expr {([dict get $design p $key] + [dict get $design n $key]) / 2.0}]
 }
 
 # Loaded against unloaded reference of a run that records VBE1, VBE8 and

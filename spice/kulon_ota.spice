@@ -2,16 +2,16 @@
 * kulon_ota.spice  Folded-cascode OTA with switched-capacitor CMFB
 * ------------------------------------------------------------------
 
-.subckt kulon_ota VDDA VSSA INP INN OUTP OUTN IBIAS P1 P1B P2 P2B VCMI
+.subckt kulon_ota VDDA VSSA INP INN OUTP OUTN IBIAS P1 P1B P2 P2B VCMI CAB CBB
 * two parts, so that a bench can break the CM loop at CMP
-XCORE  VDDA VSSA INP INN OUTP OUTN IBIAS VCMI CMP VBP             kulon_ota_core
+XCORE  VDDA VSSA INP INN OUTP OUTN IBIAS VCMI CMP VBP CAB CBB     kulon_ota_core
 XCMFB  VDDA VSSA OUTP OUTN P1 P1B P2 P2B VCMI VBP CMP             kulon_ota_cmfb
 .ends kulon_ota
 
 * ------------------------------------------------------------------
 * Amplifier, bias and VCMI
 * ------------------------------------------------------------------
-.subckt kulon_ota_core VDDA VSSA INP INN OUTP OUTN IBIAS VCMI CMP VBP
+.subckt kulon_ota_core VDDA VSSA INP INN OUTP OUTN IBIAS VCMI CMP VBP CAB CBB
 
 * IBIAS termination, self-cascode
 * top matches the output cascode density, so IBIAS is its gate bias
@@ -60,9 +60,19 @@ XMFAN  XN    VBP   VDDA  VDDA  sg13_lv_pmos w=4u    l=2u   ng=2 as=1.36p  ad=0.7
 XMFBP  XP    CMP   VDDA  VDDA  sg13_lv_pmos w=6u    l=2u   ng=3 as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u
 XMFBN  XN    CMP   VDDA  VDDA  sg13_lv_pmos w=6u    l=2u   ng=3 as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u
 
+* output chopper at the fold nodes
+* The fold nodes sit about 0.14 V under VDDA, so PMOS alone switch them with
+* 1 V of gate drive, a few kOhm against the cascode's 300 kOhm source
+* impedance. Chopping here leaves OUTP and OUTN on C_I for good: a chopper
+* on the outputs charge-shared them with the integrator at every flip.
+XMKAP  XP    CAB   ZP    VDDA  sg13_lv_pmos w=1u    l=0.13u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMKAN  XN    CAB   ZN    VDDA  sg13_lv_pmos w=1u    l=0.13u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMKBP  XP    CBB   ZN    VDDA  sg13_lv_pmos w=1u    l=0.13u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMKBN  XN    CBB   ZP    VDDA  sg13_lv_pmos w=1u    l=0.13u     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
 * PMOS cascodes, 100 nA
-XMPCP  OUTP  VBPC  XP    VDDA  sg13_lv_pmos w=2u    l=1u        as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMPCN  OUTN  VBPC  XN    VDDA  sg13_lv_pmos w=2u    l=1u        as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMPCP  OUTP  VBPC  ZP    VDDA  sg13_lv_pmos w=2u    l=1u        as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMPCN  OUTN  VBPC  ZN    VDDA  sg13_lv_pmos w=2u    l=1u        as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * NMOS cascodes, L=8u: the NMOS Early voltage stays near 2 V at any length
 XMNCP  OUTP  IBIAS YP    VSSA  sg13_lv_nmos w=4u    l=8u        as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
@@ -81,6 +91,8 @@ CwINP  INP   VSSA  2f
 CwINN  INN   VSSA  2f
 CwXP   XP    VSSA  2f
 CwXN   XN    VSSA  2f
+CwZP   ZP    VSSA  1f
+CwZN   ZN    VSSA  1f
 CwTAIL TAIL  VSSA  2f
 CwOUTP OUTP  VSSA  3f
 CwOUTN OUTN  VSSA  3f

@@ -19,12 +19,6 @@ XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u p
 XMP  Y  A  VDDA VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends kulon_phase_drv
 
-* latch keeper: W/L = 0.15/1 um, a few uA, so that a transmission gate
-* overrides it within a fraction of a ns
-.subckt kulon_phase_keep A Y VDDA VSSA
-XMN  Y  A  VSSA VSSA sg13_lv_nmos w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP  Y  A  VDDA VDDA sg13_lv_pmos w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
-.ends kulon_phase_keep
 * delay stage: current-starved inverter, about 1.3 ns into the next gate.
 * The switching pair is at minimum length, so the input sees about 1 fF and
 * its edge does not couple into Y. A stage of L = 2 um gates in its place
@@ -68,6 +62,15 @@ XMPA M  A  VDDA VDDA sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u p
 XMPB Y  B  M    VDDA sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends kulon_phase_nor2
 
+.subckt kulon_phase_nor3 A B C Y VDDA VSSA
+XMNA Y  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNB Y  B  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNC Y  C  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPA M1 A  VDDA VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMPB M2 B  M1   VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMPC Y  C  M2   VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+.ends kulon_phase_nor3
+
 .subckt kulon_phase_nand2 A B Y VDDA VSSA
 XMNA M  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNB Y  B  M    VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -83,8 +86,8 @@ XMP  A  SB Y    VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u p
 
 * ---- phase generator --------------------------------------------------------
 
-.subckt kulon_phase VDDA VSSA CLK Q RST CAL SLC POL P1 P1B P2 P2B P1E P1EB P2E P2EB
-+ STB CH CHB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B RSTI RSTIB BIT
+.subckt kulon_phase VDDA VSSA CLK Q RST CAL SLC POL CHOP P1 P1B P2 P2B P1E P1EB P2E P2EB
++ STB CA CAB CB CBB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B RSTI RSTIB BIT
 
 * clock input
 Xck1   CLK   CLKB   VDDA VSSA         kulon_phase_inv
@@ -155,27 +158,26 @@ Xb0b   R2    B0     POL  POLB VDDA VSSA kulon_phase_tg
 Xb0c   R1B   B0B    POLB POL VDDA VSSA kulon_phase_tg
 Xb0d   R2B   B0B    POL  POLB VDDA VSSA kulon_phase_tg
 
-* chopper toggle: master latch open in phase 2, slave in phase 1, so the
-* two are never open together and the chopper flips once, early in phase 1.
-* Each latch is a transmission gate into a NOR with RST and a weak keeper
-* back onto its input, so no clocked gate fights a latch loop at a phase
-* edge, and RST breaks both loops while the supply ramps (design note
-* 4.10). RST also shuts the master's gate, which would otherwise drive the
-* slave's reset level against the master's keeper in every phase 2.
-Xmg    P2B   RST   P2M  VDDA VSSA    kulon_phase_nor2
-Xmgi   P2M   P2MB   VDDA VSSA         kulon_phase_inv
-Xma    SAB   MA     P2M  P2MB VDDA VSSA kulon_phase_tg
-Xmi    MA    RST   MAB  VDDA VSSA    kulon_phase_nor2
-Xmk    MAB   MA     VDDA VSSA         kulon_phase_keep
-* the slave takes the master through a full inverter: two keepers alone
-* would only share charge when Xsa opens
-Xmd    MAB   MAK    VDDA VSSA         kulon_phase_inv
-Xsa    MAK   SA     P1   P1B  VDDA VSSA kulon_phase_tg
-Xsn    SA    RST    SAB  VDDA VSSA    kulon_phase_nor2
-Xsk    SAB   SA     VDDA VSSA         kulon_phase_keep
-* RST holds SAB low: CH = 0
-Xch1   SAB   CHB    VDDA VSSA         kulon_phase_drv
-Xch2   CHB   CH     VDDA VSSA         kulon_phase_drv
+* chopper lines, break before make
+* The flip is let through only between the fall of CLK and the fall of P1,
+* when the summing nodes have floated and settled through phase 1: a flip
+* while the OTA still recovers from the strobe and the phase 1 edges swaps
+* the charge on its input gates between the two sides (design note 7.1).
+* CHOP itself may change with the rise of CLK. Each set's NOR is gated by
+* the NMOS line of the other set, which that set's chain drives last, so a
+* set turns on only once both gates of the other are off; outside the
+* window the pair holds its state. RST forces set a.
+Xcen   CLKI  P1B   RST  CEN  VDDA VSSA kulon_phase_nor3
+Xceb   CEN   CENB   VDDA VSSA         kulon_phase_inv
+Xcki   CHOP  CHOPB  VDDA VSSA         kulon_phase_inv
+Xcs    CHOPB CENB   CS   VDDA VSSA    kulon_phase_nor2
+Xcr    CHOP  CENB   CR   VDDA VSSA    kulon_phase_nor2
+Xcna   CS    CB     NA   VDDA VSSA    kulon_phase_nor2
+Xcnb   CR    CA    RST  NB  VDDA VSSA kulon_phase_nor3
+Xca1   NA    CAB    VDDA VSSA         kulon_phase_drv
+Xca2   CAB   CA     VDDA VSSA         kulon_phase_drv
+Xcb1   NB    CBB    VDDA VSSA         kulon_phase_drv
+Xcb2   CBB   CB     VDDA VSSA         kulon_phase_drv
 
 * integrator reset
 Xrst1  RST   RSTIB  VDDA VSSA         kulon_phase_drv
@@ -206,12 +208,13 @@ Cw_f1    F1    VSSA  2f
 Cw_f2    F2    VSSA  2f
 Cw_e1b   E1B   VSSA  2f
 Cw_e2b   E2B   VSSA  2f
-Cw_ma    MA    VSSA  2f
-Cw_mab   MAB   VSSA  2f
-Cw_mak   MAK   VSSA  2f
-Cw_p2m   P2M   VSSA  2f
-Cw_sa    SA    VSSA  2f
-Cw_sab   SAB   VSSA  2f
+Cw_chopb CHOPB VSSA  2f
+Cw_cen   CEN   VSSA  2f
+Cw_cenb  CENB  VSSA  2f
+Cw_cs    CS    VSSA  2f
+Cw_cr    CR    VSSA  2f
+Cw_na    NA    VSSA  2f
+Cw_nb    NB    VSSA  2f
 Cw_p1d   P1D   VSSA  3f
 Cw_p1db  P1DB  VSSA  3f
 Cw_d     D     VSSA  4f

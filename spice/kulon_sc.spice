@@ -6,8 +6,8 @@
 * C_I to the integrator output. Arrays use kit cap_cmim, top plate (PLUS) on
 * the high-impedance side. Switch: TG = NMOS gate G plus PMOS gate GB.
 
-.subckt kulon_sc VDDA VSSA VINP VINN VBE1 VBE8 VBEC VCMI SP SN OP ON INTP INTN
-+ P1E P1EB P2E P2EB CH CHB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
+.subckt kulon_sc VDDA VSSA VINP VINN VBE1 VBE8 VBEC VCMI SP SN INTP INTN
++ P1E P1EB P2E P2EB CA CAB CB CBB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
 + RSTI RSTIB TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2
 
 * ---- trim decode (static) -------------------------------------------------
@@ -312,28 +312,18 @@ XMRNBP   RMN   RSTIB INTP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 XMRNCN   RMN   RSTIB VCMI VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- OTA input chopper ----------------------------------------------------
-* 2 um, as the output chopper: at 0.3 um both reached 400 kOhm at VCMI at
-* ss_cold and left the integrator 22 deg of phase margin
-XMCIPAN  SXP   CHB   SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCIPAP  SXP   CH    SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCIPBN  SXP   CH    SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCIPBP  SXP   CHB   SN   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCINAN  SXN   CHB   SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCINAP  SXN   CH    SN   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCINBN  SXN   CH    SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCINBP  SXN   CHB   SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-
-* ---- OTA output chopper ---------------------------------------------------
-* 2 um: 30 kOhm at VCMI at ss_cold, so the pole into C_I and the comparator
-* sits well above the 1.8 MHz crossover
-XMCOPAN  OP    CHB   INTP VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCOPAP  OP    CH    INTP VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCOPBN  OP    CH    INTN VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCOPBP  OP    CHB   INTN VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCONAN  ON    CHB   INTN VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCONAP  ON    CH    INTN VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCONBN  ON    CH    INTP VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMCONBP  ON    CHB   INTP VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+* set a straight, set b crossed; the OTA chops its fold nodes with the same
+* lines, so the integrator outputs never move with a flip
+* 2 um: 30 kOhm at VCMI at ss_cold, where 0.3 um reached 400 kOhm and left
+* the integrator 22 deg of phase margin
+XMCIPAN  SXP   CA    SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCIPAP  SXP   CAB   SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCIPBN  SXP   CB    SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCIPBP  SXP   CBB   SN   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINAN  SXN   CA    SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINAP  SXN   CAB   SN   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINBN  SXN   CB    SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMCINBP  SXN   CBB   SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * ---- wire estimates -------------------------------------------------------
 Cw_bsp   BSP   VSSA  8f

@@ -145,3 +145,20 @@ near residue_negative {kulon::residue_input -1e-3 16 32 250e-15 250e-15 0.055 0.
 near residue_one_more {kulon::residue_input 1e-3 17 32 250e-15 250e-15 0.055 0.5e-12} 3.375e-3 1e-10
 near residue_ca_cs {kulon::residue_input 0.0 17 32 500e-15 250e-15 0.055 0.5e-12} 6.875e-3 1e-10
 refuses residue_no_cycles {kulon::residue_input 0.0 0 0 250e-15 250e-15 0.055 0.5e-12} cycles
+
+# ---- residue-corrected count ---------------------------------------------------
+# C_A = 225 fF, C_S = 225 fF, V_REF = 55 mV, C_I = 0.5 pF, 20 mV for 256
+# cycles: the balance is 256 (1 + 20/55) / 2 = 174.545. A count of 175 with
+# the residue that makes up the 0.455 extra counts balances exactly.
+set dvci_balanced [expr {2.0 * 225e-15 * 0.055 * (175 - 174.54545454545453) / 0.5e-12}]
+near residue_balanced {kulon::residue_counts $dvci_balanced 175 256 0.020 225e-15 225e-15 0.055 0.5e-12} 0.0 1e-9
+# no residue: the count's own distance from the balance, with its sign
+near residue_plain {kulon::residue_counts 0.0 175 256 0.020 225e-15 225e-15 0.055 0.5e-12} 0.4545454545 1e-6
+near residue_plain_low {kulon::residue_counts 0.0 174 256 0.020 225e-15 225e-15 0.055 0.5e-12} -0.5454545455 1e-6
+# a residue of the wrong sign doubles the distance instead of removing it
+near residue_sign {kulon::residue_counts [expr {-$dvci_balanced}] 175 256 0.020 225e-15 225e-15 0.055 0.5e-12} 0.909090909 1e-6
+# C_S twice C_A doubles the input's share of the balance
+near residue_ratio {kulon::residue_counts 0.0 128 256 0.010 100e-15 200e-15 0.055 0.5e-12} \
+    [expr {-256 * 0.020 / 0.055 / 2.0}] 1e-6
+refuses residue_no_cycles {kulon::residue_counts 0.0 0 0 0.020 225e-15 225e-15 0.055 0.5e-12} {cycles}
+refuses residue_no_reference {kulon::residue_counts 0.0 10 20 0.020 225e-15 225e-15 0.0 0.5e-12} {V_REF}

@@ -4,6 +4,7 @@
 
 source [file join $root scripts loop.tcl]
 set env(SIGNOFF_VDD) 1.2
+set loop_resets_kept $loop::resets
 
 # ---- synthetic conversion --------------------------------------------------
 # A record as the loop deck writes it: BIT, VBE1, VBE8, VINP, VINN, the two
@@ -14,7 +15,7 @@ set env(SIGNOFF_VDD) 1.2
 
 proc synthetic_run {dir name bits {vdd 1.2}} {
     set tclk $loop::tclk
-    set t0 [expr {($loop::resets + 0.5) * $tclk}]
+    set t0 [expr {([loop::resets_of {}] + 0.5) * $tclk}]
     set n [llength $bits]
     set channel [open [file join $dir $name.dat] w]
     for {set i 0} {$i <= 40 * ($n + 1)} {incr i} {
@@ -94,7 +95,7 @@ refuses loop_half_level {loop::figures $loopdir half {cycles 4} $log} {neither}
 # number and the fraction of the cycle.
 proc synthetic_record {path cycles row} {
     set tclk $loop::tclk
-    set t0 [expr {($loop::resets + 0.5) * $tclk}]
+    set t0 [expr {([loop::resets_of {}] + 0.5) * $tclk}]
     set channel [open $path w]
     for {set i 0} {$i <= 40 * ($cycles + 1)} {incr i} {
         set t [expr {$t0 + $i * $tclk / 40.0}]
@@ -131,7 +132,28 @@ synthetic_reference $loopdir probe 4 150e-6 -100e-6
 near reference_last_cycles {dict get [loop::reference $loopdir probe {cycles 4} 3] dvbe_err} \
     100e-6 1e-9
 same reference_resets {loop::resets_of {resets 7}} 7
-same reference_resets_default {loop::resets_of {}} $loop::resets
+# without a corner the longest reset is taken
+set loop::resets {tt 12 ss_cold 26 ff_hot 14}
+unset -nocomplain env(SIGNOFF_CORNER)
+same reference_resets_default {loop::resets_of {}} 26
+set env(SIGNOFF_CORNER) ff_hot
+same reference_resets_corner {loop::resets_of {}} 14
+set env(SIGNOFF_CORNER) nocorner
+same reference_resets_unknown {loop::resets_of {}} 26
+set env(SIGNOFF_CORNER) tt
+same reference_resets_option {loop::resets_of {resets 3}} 3
+unset env(SIGNOFF_CORNER)
+set loop::resets [dict create {*}$loop_resets_kept]
+
+# ---- chopper state from the controller ------------------------------------
+# low in reset, toggled 2 ns after the CLK rise of every 8th counted cycle
+set chop [loop::chop_pwl 1e-6 24 1.2]
+same chop_points {llength $chop} 10
+near chop_first_edge {lindex $chop 2} [expr {1e-6 + 8 * $loop::tclk + 2e-9}] 1e-15
+same chop_first_levels {list [lindex $chop 3] [lindex $chop 5]} {0 1.2}
+near chop_second_edge {lindex $chop 6} [expr {1e-6 + 16 * $loop::tclk + 2e-9}] 1e-15
+same chop_second_levels {list [lindex $chop 7] [lindex $chop 9]} {1.2 0}
+same chop_short_run {loop::chop_pwl 1e-6 8 1.2} {0 0}
 
 # one reading a cycle, at 0.9 T, still finds the worst first cycle
 near reference_ends {dict get [loop::reference $loopdir probe {cycles 4} 4 {0.9}] dvbe_err} \
