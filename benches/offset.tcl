@@ -13,12 +13,21 @@ set netlist $env(SIGNOFF_NETLIST)
 
 # The integrator runs at zero input with the DAC pattern that the loop itself
 # holds there: d alternates, starting from the comparator's decision on the
-# state that the reset leaves, so the chopper runs in step with d. The run
-# counts only if the comparator's own decisions follow that pattern. With
-# equal ones and zeros the change of C_I's charge over the run, referred to
-# the input through C_S and C_I, is the loop's offset before calibration.
+# state that the reset leaves. The chopped OTA offset moves the state one
+# way for 8 cycles and back for the next 8, so the comparator may repeat a
+# decision; the pattern then takes that decision and the run is repeated,
+# until the comparator's own decisions follow the pattern in every cycle.
+#
+# offset_precal_uv is the loop's input offset before calibration in steady
+# chopping: the change of C_I's charge over one chopper period, counted
+# cycles 4 to 19 (8 transfers in each set, one flip each way), less the
+# reference charge of the ones and zeros of those cycles, referred to the
+# input through C_S, less the pins' own difference. It leaves out the first
+# cycles after reset, and a 16-cycle conversion from reset holds one flip,
+# not two.
 set options [dict create current 0.0 ta 16 tb 0 resets $offset::resets \
                  cycles $offset::cycles]
+set period [expr {2 * $offset::chop}]
 
 if {[catch {
     set carea  [kulon::header_carea $header]
@@ -54,10 +63,10 @@ if {[catch {
 
     # ---- integrator drift --------------------------------------------------
     # A comparator whose offset lies within a fraction of a mV of the reset
-    # state may decide either way: the other pattern is then tried.
-    set first [offset::loop_pattern $centre 0.0]
+    # state may decide either way in cycle 0: the correction covers it.
+    set pattern [offset::loop_pattern $centre 0.0]
     set run ""
-    foreach pattern [list $first [lreverse $first]] {
+    for {set runs 1} {$runs <= $offset::tries} {incr runs} {
         set trial [dict merge $options [dict create pattern $pattern]]
         kulon::ngspice $dir drift.sp \
             [offset::drift_deck drift $trial $header $netlist $vdd $hints $cmp]
@@ -68,19 +77,19 @@ if {[catch {
             set run $figures
             break
         }
+        set pattern [offset::corrected $pattern [dict get $figures decisions]]
     }
-    if {$run eq ""} { error "the comparator follows neither DAC pattern" }
+    if {$run eq ""} { error "the comparator left the DAC pattern in each of $offset::tries runs" }
     foreach name {coarse fine} {
         if {[offset::draw [file join $dir $name.draw]] != [offset::draw [file join $dir drift.draw]]} {
             error "the $name deck drew another comparator than the drift deck"
         }
     }
 
-    set cycles [dict get $options cycles]
     set states [dict get $run states]
     set vref [kulon::vref [dict get $run dvbe] 0.0 $lambda 0]
-    set precal [expr {[kulon::residue_input [expr {[lindex $states end] - [lindex $states 0]}] \
-                           [offset::ones $pattern $cycles] $cycles $ca $cs $vref $ci]
+    set precal [expr {[kulon::residue_input [offset::drift $states $offset::first $period] \
+                           [offset::ones $pattern $period $offset::first] $period $ca $cs $vref $ci]
                       - [dict get $run vs]}]
 } message]} {
     puts stderr "offset: $message"
@@ -92,5 +101,6 @@ puts [format "ota_offset_uv = %.1f" [expr {1e6 * [dict get $run ota]}]]
 puts [format "comp_offset_mv = %.4f" [expr {1e3 * $centre}]]
 puts [format "comp_hysteresis_mv = %.4f" [expr {1e3 * $hysteresis}]]
 puts [format "pattern_first = %d" [lindex $pattern 0]]
+puts [format "drift_runs = %d" $runs]
 puts [format "step_mv = %.3f" [expr {1e3 * [offset::step $states]}]]
 puts [format "cpu_s = %.1f" $cpu]

@@ -38,9 +38,9 @@ Rinn   sn    vinn  50
 * ------------------------------------------------------------------
 * Switches of kulon_sc around the OTA
 * ------------------------------------------------------------------
-* Copies of the chopper, reset and top-plate switches of kulon_sc, with its
-* sizes: four snapshots of the whole network would quadruple the transient's
-* device count. These widths must follow kulon_sc.
+* Copies of the input chopper, reset and top-plate switches of kulon_sc, with
+* its sizes: four snapshots of the whole network would quadruple the
+* transient's device count. These widths must follow kulon_sc.
 .param wchop=2u wrst=0.3u wtop=1u
 
 .subckt tg a b on onb vdda w=0.3u
@@ -48,12 +48,12 @@ XMN    a     on    b     0     sg13_lv_nmos w={w} l=0.13u as={w*0.34u} ad={w*0.3
 XMP    a     onb   b     vdda  sg13_lv_pmos w={w} l=0.13u as={w*0.34u} ad={w*0.34u} ps={2*w+0.68u} pd={2*w+0.68u}
 .ends tg
 
-* straight through while CH is low
-.subckt chopper xp xn yp yn ch chb vdda w=0.3u
-Xa     xp    yp    chb   ch    vdda  tg w={w}
-Xb     xp    yn    ch    chb   vdda  tg w={w}
-Xc     xn    yn    chb   ch    vdda  tg w={w}
-Xd     xn    yp    ch    chb   vdda  tg w={w}
+* set a straight, set b crossed
+.subckt chopper xp xn yp yn ca cab cb cbb vdda w=0.3u
+Xa     xp    yp    ca    cab   vdda  tg w={w}
+Xb     xp    yn    cb    cbb   vdda  tg w={w}
+Xc     xn    yn    ca    cab   vdda  tg w={w}
+Xd     xn    yp    cb    cbb   vdda  tg w={w}
 .ends chopper
 
 .subckt tswitch a b mid vcmi on onb vdda w=0.3u
@@ -67,7 +67,8 @@ XMC    mid   onb   vcmi  0     sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * ------------------------------------------------------------------
 * phase=1: tops on VCMI, CMFB refresh capacitors on the outputs; phase=2:
 * tops (C_S + C_A + C_br at TA = 31) on the summing nodes, refresh
-* capacitors on VCMI and VBP. reset=1 closes the T-switches. CH is low.
+* capacitors on VCMI and VBP. reset=1 closes the T-switches. Both choppers
+* in set a.
 * The SC-CMFB runs continuously through its sense capacitors, so the AC
 * snapshot of either phase holds the CM loop; both snapshots are evaluated.
 .subckt integrator vdda bref phase=1 reset=0
@@ -83,15 +84,16 @@ Vp2b   p2b   0     {vp1}
 Vrs    rsti  0     {vrs}
 Vrsb   rstib 0     {vdd-vrs}
 
-* OTA as its two parts, so the bench reaches the CMFB node
-XC     vdda 0 inp inn outp outn ibias vcmi cmpa vbp             kulon_ota_core
-XF     vdda 0 outp outn p1 p1b p2 p2b vcmi vbp cmpb             kulon_ota_cmfb
+* OTA as its two parts, so the bench reaches the CMFB node; fold switches in
+* set a
+XC     vdda 0 inp inn intp intn ibias vcmi cmpa vbp 0 vdda      kulon_ota_core
+XF     vdda 0 intp intn p1 p1b p2 p2b vcmi vbp cmpb             kulon_ota_cmfb
 
 * CM loop break at the CMFB node
 Vcm    cmpa  cmpb  dc 0 ac {cmv}
 Icm    0     cmpa  dc 0 ac {cmi}
 * DC law of the settled SC-CMFB: out CM - CMP = VCMI - VBP; open above 1 Hz
-Ecm    cmdc  0     vol='v(vbp)+(v(outp)+v(outn))/2-v(vcmi)'
+Ecm    cmdc  0     vol='v(vbp)+(v(intp)+v(intn))/2-v(vcmi)'
 Lcm    cmdc  cmpa  {lbig}
 
 * differential loop break between the input chopper and the OTA
@@ -100,14 +102,13 @@ Vdn    inn   retn  dc 0 ac {-dmv}
 Idp    0     inp   dc 0 ac {dmi}
 Idn    0     inn   dc 0 ac {-dmi}
 
-* output chopper, C_I, reset, summing nodes, input chopper
-XCO    outp  outn  intp  intn  0 vdda vdda                    chopper w={wchop}
+* C_I, reset, summing nodes, input chopper
 XCIP   sxp   intn  cap_cmim w=18.2u l=18.2u
 XCIN   sxn   intp  cap_cmim w=18.2u l=18.2u
 XRP    sxp   intn  rmp   vcmi rsti rstib vdda                tswitch w={wrst}
 XRN    sxn   intp  rmn   vcmi rsti rstib vdda                tswitch w={wrst}
-XCI    sxp   sxn   retp  retn  0 vdda vdda                    chopper w={wchop}
-* C_I closed at DC: OUTN, INTN, C_I, SXP; OUTP, INTP, C_I, SXN
+XCI    sxp   sxn   retp  retn  vdda 0 0 vdda vdda             chopper w={wchop}
+* C_I closed at DC: INTN, C_I, SXP; INTP, C_I, SXN
 LIp    intn  sxp   {lbig}
 LIn    intp  sxn   {lbig}
 
@@ -129,10 +130,8 @@ Cwxp   sxp   0     5f
 Cwxn   sxn   0     5f
 Cwsp   retp  0     4f
 Cwsn   retn  0     4f
-Cwop   outp  0     5f
-Cwon   outn  0     5f
-Cwip   intp  0     8f
-Cwin   intn  0     8f
+Cwip   intp  0     12f
+Cwin   intn  0     12f
 Cwvc   vcmi  0     15f
 .ends integrator
 
@@ -146,19 +145,20 @@ Xrst2  vdda bref integrator phase=2 reset=1
 * ------------------------------------------------------------------
 * Cycle 0 resets C_I, cycles 1 and 2 each move about 29 fC a side and
 * cycle 3 stretches its phase 2 to four times its length, so that the
-* integrator's settled value follows the point where P2E would fall.
+* integrator's settled value follows the point where P2E would fall. The
+* chopper flips at the end of each phase 1 after the reset, so every
+* transfer starts about 10 ns after a flip.
 * d = 0 with VINP above VINN: input and reference charges add, the largest
 * step the loop can take.
 .param per=3.90625u half={per/2} gap=10n lead=5n edge=2n
-.param late=60n chop=20n long={4*half}
+.param late=60n long={4*half}
 .param tend={3*per+half+long}
 Vddt   vddt  0     {vdd}
 XMT    tbias bref  vddt  vddt  sg13_lv_pmos w=2u l=4u
 Xtst   tvbe1 tvbe8 tvbec tvinp tvinn                                 stimuli
 
 * phases: bottom phases P1, P2 with a 10 ns gap; top phases P1E, P2E inside
-* them by 5 ns; P1D 60 ns after P1; CH flips 20 ns into each phase 1 after
-* the reset; RST falls 30 ns before the end of cycle 0
+* them by 5 ns; P1D 60 ns after P1; RST falls 30 ns before the end of cycle 0
 Vs1    s1    0     pwl(0 {vdd} {half-gap} {vdd} {half-gap+edge} 0
 +                      {per} 0 {per+edge} {vdd} {per+half-gap} {vdd} {per+half-gap+edge} 0
 +                      {2*per} 0 {2*per+edge} {vdd} {2*per+half-gap} {vdd} {2*per+half-gap+edge} 0
@@ -199,10 +199,20 @@ Vs2eb  s2eb  0     pwl(0 {vdd} {half+lead} {vdd} {half+lead+edge} 0 {per-gap-lea
 +                      {per+half+lead} {vdd} {per+half+lead+edge} 0 {2*per-gap-lead-edge} 0 {2*per-gap-lead} {vdd}
 +                      {2*per+half+lead} {vdd} {2*per+half+lead+edge} 0 {3*per-gap-lead-edge} 0 {3*per-gap-lead} {vdd}
 +                      {3*per+half+lead} {vdd} {3*per+half+lead+edge} 0)
-Vsch   sch   0     pwl(0 0 {per+chop} 0 {per+chop+edge} {vdd} {2*per+chop} {vdd} {2*per+chop+edge} 0
-+                      {3*per+chop} 0 {3*per+chop+edge} {vdd})
-Vschb  schb  0     pwl(0 {vdd} {per+chop} {vdd} {per+chop+edge} 0 {2*per+chop} 0 {2*per+chop+edge} {vdd}
-+                      {3*per+chop} {vdd} {3*per+chop+edge} 0)
+* chopper lines: a to b, b to a, a to b in cycles 1 to 3, break before make.
+* Four 1 ns edges one after another, the old set's PMOS line, its NMOS line,
+* the new set's PMOS line and its NMOS line, from 0.5 ns after P1E has
+* fallen to 0.5 ns before P1 falls.
+.param flip={half-gap-lead+0.5n} cedge=1n
+.param tflip1={per+flip} tflip2={2*per+flip} tflip3={3*per+flip}
+Vsca   sca   0     pwl(0 {vdd} {tflip1+cedge} {vdd} {tflip1+2*cedge} 0 {tflip2+3*cedge} 0 {tflip2+4*cedge} {vdd}
++                      {tflip3+cedge} {vdd} {tflip3+2*cedge} 0)
+Vscab  scab  0     pwl(0 0 {tflip1} 0 {tflip1+cedge} {vdd} {tflip2+2*cedge} {vdd} {tflip2+3*cedge} 0
++                      {tflip3} 0 {tflip3+cedge} {vdd})
+Vscb   scb   0     pwl(0 0 {tflip1+3*cedge} 0 {tflip1+4*cedge} {vdd} {tflip2+cedge} {vdd} {tflip2+2*cedge} 0
++                      {tflip3+3*cedge} 0 {tflip3+4*cedge} {vdd})
+Vscbb  scbb  0     pwl(0 {vdd} {tflip1+2*cedge} {vdd} {tflip1+3*cedge} 0 {tflip2} 0 {tflip2+cedge} {vdd}
++                      {tflip3+2*cedge} {vdd} {tflip3+3*cedge} 0)
 Vsrs   srs   0     pwl(0 {vdd} {per-30n} {vdd} {per-30n+edge} 0)
 Vsrsb  srsb  0     pwl(0 0 {per-30n} 0 {per-30n+edge} {vdd})
 
@@ -217,18 +227,21 @@ R2     s2    tp2   2k
 R2b    s2b   tp2b  2k
 R2e    s2e   tp2e  2k
 R2eb   s2eb  tp2eb 2k
-Rch    sch   tch   2k
-Rchb   schb  tchb  2k
+Rca    sca   tca   2k
+Rcab   scab  tcab  2k
+Rcb    scb   tcb   2k
+Rcbb   scbb  tcbb  2k
 Rrs    srs   trs   2k
 Rrsb   srsb  trsb  2k
 
-XT     vddt 0 tinp tinn toutp toutn tbias tp1 tp1b tp2 tp2b tvcmi   kulon_ota
+XT     vddt 0 tinp tinn tintp tintn tbias tp1 tp1b tp2 tp2b tvcmi tcab tcbb
++                                                               kulon_ota
 * the same DC law sets CMP at t = 0; after that the inductor carries only its DC current of a few pA
-Ecmt   tcmdc 0     vol='v(xt.vbp)+(v(toutp)+v(toutn))/2-v(tvcmi)'
+Ecmt   tcmdc 0     vol='v(xt.vbp)+(v(tintp)+v(tintn))/2-v(tvcmi)'
 Lcmt   tcmdc xt.cmp 1e15
 
-XTSC   vddt 0 tvinp tvinn tvbe1 tvbe8 tvbec tvcmi tinp tinn toutp toutn tintp tintn
-+      tp1e tp1eb tp2e tp2eb tch tchb tp1 tp2 tp2 tp1 tp1d tp1db tp2 tp2b tp2 tp2b tp1d tp1db
+XTSC   vddt 0 tvinp tvinn tvbe1 tvbe8 tvbec tvcmi tinp tinn tintp tintn
++      tp1e tp1eb tp2e tp2eb tca tcab tcb tcbb tp1 tp2 tp2 tp1 tp1d tp1db tp2 tp2b tp2 tp2b tp1d tp1db
 +      trs trsb vddt vddt vddt vddt vddt 0 0 0                    kulon_sc
 XTQ    vddt 0 tintn tintp 0 tq tqb                              kulon_comp
 
@@ -242,10 +255,8 @@ Ck     kv    0     {tauk/10k}
 * wire estimates between the blocks and on the phase lines
 Ctsp   tinp  0     4f
 Ctsn   tinn  0     4f
-Ctop   toutp 0     5f
-Cton   toutn 0     5f
-Ctip   tintp 0     8f
-Ctin   tintn 0     8f
+Ctip   tintp 0     12f
+Ctin   tintn 0     12f
 Ctvc   tvcmi 0     15f
 Ctp1   tp1   0     5f
 Ctp1b  tp1b  0     5f
@@ -257,16 +268,18 @@ Ctp2e  tp2e  0     10f
 Ctp2eb tp2eb 0     10f
 Ctp1d  tp1d  0     8f
 Ctp1db tp1db 0     8f
-Ctch   tch   0     8f
-Ctchb  tchb  0     8f
+Ctca   tca   0     8f
+Ctcab  tcab  0     12f
+Ctcb   tcb   0     8f
+Ctcbb  tcbb  0     12f
 Ctrs   trs   0     6f
 Ctrsb  trsb  0     6f
 
-.nodeset v(xphi1.vcmi)=0.5 v(xphi1.outp)=0.5 v(xphi1.outn)=0.5 v(xphi1.vbp)=0.8 v(xphi1.cmpa)=0.8
-.nodeset v(xphi2.vcmi)=0.5 v(xphi2.outp)=0.5 v(xphi2.outn)=0.5 v(xphi2.vbp)=0.8 v(xphi2.cmpa)=0.8
-.nodeset v(xrst1.vcmi)=0.5 v(xrst1.outp)=0.5 v(xrst1.outn)=0.5 v(xrst1.vbp)=0.8 v(xrst1.cmpa)=0.8
-.nodeset v(xrst2.vcmi)=0.5 v(xrst2.outp)=0.5 v(xrst2.outn)=0.5 v(xrst2.vbp)=0.8 v(xrst2.cmpa)=0.8
-.nodeset v(tvcmi)=0.5 v(toutp)=0.5 v(toutn)=0.5 v(xt.vbp)=0.8 v(xt.cmp)=0.8 v(bref)=0.8
+.nodeset v(xphi1.vcmi)=0.5 v(xphi1.intp)=0.5 v(xphi1.intn)=0.5 v(xphi1.vbp)=0.8 v(xphi1.cmpa)=0.8
+.nodeset v(xphi2.vcmi)=0.5 v(xphi2.intp)=0.5 v(xphi2.intn)=0.5 v(xphi2.vbp)=0.8 v(xphi2.cmpa)=0.8
+.nodeset v(xrst1.vcmi)=0.5 v(xrst1.intp)=0.5 v(xrst1.intn)=0.5 v(xrst1.vbp)=0.8 v(xrst1.cmpa)=0.8
+.nodeset v(xrst2.vcmi)=0.5 v(xrst2.intp)=0.5 v(xrst2.intn)=0.5 v(xrst2.vbp)=0.8 v(xrst2.cmpa)=0.8
+.nodeset v(tvcmi)=0.5 v(tintp)=0.5 v(tintn)=0.5 v(xt.vbp)=0.8 v(xt.cmp)=0.8 v(bref)=0.8
 
 .save v(xphi1.inp) v(xphi1.inn) v(xphi1.retp) v(xphi1.retn) v(xphi1.cmpa) v(xphi1.cmpb)
 .save v(xphi2.inp) v(xphi2.inn) v(xphi2.retp) v(xphi2.retn) v(xphi2.cmpa) v(xphi2.cmpb)

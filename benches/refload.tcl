@@ -20,6 +20,9 @@ kulon::require_env refload {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_V
 # (VBE1 settles near 73 us), so 32 reset cycles (125 us) come first. The
 # decisions come in runs: a run kicks VBEC in both phases, a change of d
 # only in phase 2.
+# The run stays in chopper set a: the first flip falls in cycle 8, after
+# its end. A flip moves no charge through the arrays in any case, as their
+# top plates float between P1E and P2E.
 set bits    {1 1 1 1 0 0 0 0}
 # reference read 10 ns before the DAC and bank lines open, at the end of
 # each phase (P1D falls with P1 at T/2 + 4 ns, P2 at T)
@@ -44,7 +47,7 @@ proc deck {name case bits} {
     set drive ""
     foreach {net signal inverted} {
         P1 P1 0  P1B P1 1  P2 P2 0  P2B P2 1  P1E P1E 0  P1EB P1E 1  P2E P2E 0  P2EB P2E 1
-        STB STB 0  CH CH 0  CHB CH 1  RSTI RSTI 0  RSTIB RSTI 1
+        STB STB 0  CA CA 0  CAB CAB 0  CB CB 0  CBB CBB 0  RSTI RSTI 0  RSTIB RSTI 1
         EPP P1 0  ENN P1 0  EPN P2 0  ENP P2 0
         R1 R1 0  R1B R1 1  R2 R2 0  R2B R2 1  B1 B1 0  B1B B1 1  B0 B0 0  B0B B0 1
     } {
@@ -78,12 +81,17 @@ Rinn  SHN   VINN  100
 * analog core as in kulon_adc, with its wire estimates
 Xbias VDDA  0     PB PBC IOTA  kulon_bias
 Xref  VDDA  0     PB PBC VBE1 VBE8 VBEC  kulon_ref
-Xota  VDDA  0     SP SN OP ON IOTA P1 P1B P2 P2B VCMI  kulon_ota
+Xota  VDDA  0     SP SN INTP INTN IOTA P1 P1B P2 P2B VCMI CAB CBB  kulon_ota
 Xcomp VDDA  0     INTN INTP STB Q QB  kulon_comp
-Xsc   VDDA  0     VINP VINN VBE1 VBE8 VBEC VCMI SP SN OP ON INTP INTN
-+     P1E P1EB P2E P2EB CH CHB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
+Xsc   VDDA  0     VINP VINN VBE1 VBE8 VBEC VCMI SP SN INTP INTN
++     P1E P1EB P2E P2EB CA CAB CB CBB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
 +     RSTI RSTIB TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2  kulon_sc
 @WIRES@
+* chopper line wires to the input chopper and the OTA's fold switches
+Cw_ca   CA   0    8f
+Cw_cab  CAB  0    12f
+Cw_cb   CB   0    8f
+Cw_cbb  CBB  0    12f
 * unloaded copy of the reference core on a supply of its own
 Vddu  vsrcu 0     PWL(0 0 10u {vdd})
 Rddu  vsrcu VDDU  2

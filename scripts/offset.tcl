@@ -7,7 +7,15 @@ source [file join [file dirname [file normalize [info script]]] phases.tcl]
 namespace eval offset {
     variable tclk    3.90625e-6
     variable resets  2
-    variable cycles  8
+    # the controller toggles CHOP every 8 counted cycles
+    variable chop    8
+    # drift span: one chopper period from the middle of the first half
+    # period, so that it holds one flip each way
+    variable first   4
+    variable cycles  20
+    # drift runs before the bench gives up on the comparator's pattern, at
+    # about 70 s each within the bench's 10 minutes
+    variable tries   6
 }
 
 # ---- headers ---------------------------------------------------------------
@@ -68,30 +76,36 @@ proc offset::largest {values} {
 # ---- bench phases ----------------------------------------------------------
 # Edge times after each CLK edge, in seconds, as kulon_phase makes them at tt
 # under its wire loads: the top-plate phase falls first, its bottom phase
-# 2.4 ns later, then the other phase, the strobe and the chopper rise within
-# 0.5 ns of each other; the DAC line of phase 1 waits for P1D.
+# 2.4 ns later, then the other phase and the strobe rise within 0.3 ns of
+# each other; the DAC line of phase 1 waits for P1D. A chopper flip follows
+# the fall of CLK only: the old set's PMOS and NMOS lines, then the new
+# set's, cross mid-rail 0.9, 1.0, 1.3 and 1.4 ns after it.
 namespace eval offset {
     variable edge 1e-9
     variable at [dict create top_fall 0.8e-9 bottom_fall 3.2e-9 \
                      input_fall 3.5e-9 dac_fall 3.7e-9 bottom_rise 6.0e-9 \
                      strobe 6.0e-9 top_rise 6.3e-9 input_rise 6.3e-9 \
-                     chop 6.5e-9 dac_rise 13.5e-9]
+                     dac_rise 13.5e-9 chop_off_pmos 0.9e-9 chop_off_nmos 1.0e-9 \
+                     chop_on_pmos 1.3e-9 chop_on_nmos 1.4e-9]
 }
 
 # Level transitions of every phase net: dict net -> {time level ...}, the
 # level at t = 0 first. The run opens in phase 1 of the first reset cycle;
 # RST falls in the middle of phase 2 of the last one. Counted cycle k starts
-# at (resets + k) T with CLK rising. In reset the chopper rests at CH = 0,
-# the strobe is off and the decision reads 1, as kulon_phase holds them.
+# at (resets + k) T with CLK rising. In reset the chopper rests in set a
+# (CA and CBB high), the strobe is off and the decision reads 1, as
+# kulon_phase holds them. The chopper flips at the end of phase 1 of every
+# chop-th counted cycle, so that cycle's phase 2 is the first in the new set.
 proc offset::phase_edges {resets cycles pattern} {
     variable tclk
     variable at
+    variable chop
     set total [expr {$resets + $cycles + 1}]
-    set nets {P1 P1E P2 P2E EPP EPN STB CH R1 R2 RSTI}
-    set levels [dict create P1 1 P1E 1 P2 0 P2E 0 EPP 1 EPN 0 STB 0 CH 0 \
-                    R1 0 R2 1 RSTI 1]
+    set nets {P1 P1E P2 P2E EPP EPN STB CA CAB CB CBB R1 R2 RSTI}
+    set levels [dict create P1 1 P1E 1 P2 0 P2E 0 EPP 1 EPN 0 STB 0 \
+                    CA 1 CAB 0 CB 0 CBB 1 R1 0 R2 1 RSTI 1]
     foreach net $nets { dict set edges $net [list 0.0 [dict get $levels $net]] }
-    set chop 0
+    set state a
     for {set k [expr {-$resets}]} {$k < $total - $resets} {incr k} {
         set rise [expr {($k + $resets) * $tclk}]
         set fall [expr {$rise + $tclk / 2.0}]
@@ -112,9 +126,15 @@ proc offset::phase_edges {resets cycles pattern} {
             lappend events [list [expr {$rise + [dict get $at top_rise]}]    P1E 1]
             lappend events [list [expr {$rise + [dict get $at dac_rise]}]    $line1 1]
             if {$counted} {
-                set chop [expr {!$chop}]
                 lappend events [list [expr {$rise + [dict get $at strobe]}] STB 1]
-                lappend events [list [expr {$rise + [dict get $at chop]}]   CH  $chop]
+            }
+        }
+        if {$counted && $k > 0 && $k % $chop == 0} {
+            set state [expr {$state eq "a" ? "b" : "a"}]
+            foreach {line owner device} {CA a nmos CAB a pmos CB b nmos CBB b pmos} {
+                set turn [expr {$owner eq $state ? "on" : "off"}]
+                set high [expr {($device eq "nmos") == ($turn eq "on")}]
+                lappend events [list [expr {$fall + [dict get $at chop_${turn}_$device]}] $line $high]
             }
         }
         lappend events [list [expr {$fall + [dict get $at top_fall]}]    P1E 0]
@@ -177,7 +197,8 @@ proc offset::drift_deck {name options header netlist vdd hints cmp} {
         P1 P1 0 5f      P1B P1 1 5f      P2 P2 0 5f      P2B P2 1 5f
         P1E P1E 0 10f   P1EB P1E 1 10f   P2E P2E 0 10f   P2EB P2E 1 10f
         EPP EPP 0 6f    ENN EPP 0 6f     EPN EPN 0 6f    ENP EPN 0 6f
-        CH CH 0 8f      CHB CH 1 8f      STB STB 0 4f
+        CA CA 0 8f      CAB CAB 0 12f    CB CB 0 8f      CBB CBB 0 12f
+        STB STB 0 4f
         R1 R1 0 8f      R1B R1 1 8f      R2 R2 0 8f      R2B R2 1 8f
         B1 R2 0 8f      B1B R2 1 8f      B0 R1 0 8f      B0B R1 1 8f
         RSTI RSTI 0 6f  RSTIB RSTI 1 6f
@@ -197,7 +218,7 @@ proc offset::drift_deck {name options header netlist vdd hints cmp} {
     if {$cmp eq ""} {
         # No phase gives the CMFB node a DC path: the operating point takes
         # it from the settled law of the SC-CMFB, as the ota bench does.
-        set start [string map [list @NAME@ $name] {Ecm   cmdc  0     vol='v(xota.vbp)+(v(OP)+v(ON))/2-v(VCMI)'
+        set start [string map [list @NAME@ $name] {Ecm   cmdc  0     vol='v(xota.vbp)+(v(INTP)+v(INTN))/2-v(VCMI)'
 Lcm   cmdc  xota.cmp  1e15
 .control
 op
@@ -228,9 +249,9 @@ rusage all
 Xcomp VDDA  0     INTN INTP STB Q QB  kulon_comp
 Xbias VDDA  0     PB PBC IOTA  kulon_bias
 Xref  VDDA  0     PB PBC VBE1 VBE8 VBEC  kulon_ref
-Xota  VDDA  0     SP SN OP ON IOTA P1 P1B P2 P2B VCMI  kulon_ota
-Xsc   VDDA  0     VINP VINN VBE1 VBE8 VBEC VCMI SP SN OP ON INTP INTN
-+     P1E P1EB P2E P2EB CH CHB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
+Xota  VDDA  0     SP SN INTP INTN IOTA P1 P1B P2 P2B VCMI CAB CBB  kulon_ota
+Xsc   VDDA  0     VINP VINN VBE1 VBE8 VBEC VCMI SP SN INTP INTN
++     P1E P1EB P2E P2EB CA CAB CB CBB EPP EPN ENP ENN R1 R1B R2 R2B B1 B1B B0 B0B
 +     RSTI RSTIB TA0 TA1 TA2 TA3 TA4 TB0 TB1 TB2  kulon_sc
 
 * supply through its source resistance
@@ -274,7 +295,7 @@ proc offset::drift_figures {path resets cycles vdd} {
     }
 
     # OTA offset: its input in unity gain through the reset switches, at the
-    # ends of the last phases of reset
+    # ends of the last phases of reset, in chopper set a where reset holds it
     set held {}
     foreach k {-2 -1} {
         set start [expr {($resets + $k) * $tclk}]
@@ -309,16 +330,32 @@ proc offset::drift_figures {path resets cycles vdd} {
                 dvbe [kulon::mean [kulon::sample_series $times [dict get $series dvbe] $ends]]]
 }
 
-# Ones of the first n decisions of a repeated pattern.
-proc offset::ones {pattern n} {
+# Ones of n decisions of a repeated pattern from counted cycle first on.
+proc offset::ones {pattern n {first 0}} {
     if {$n <= 0 || [llength $pattern] == 0} { error "no decisions to count" }
+    if {$first < 0} { error "decisions start at cycle 0, not $first" }
     set count 0
-    for {set k 0} {$k < $n} {incr k} {
+    for {set k $first} {$k < $first + $n} {incr k} {
         set d [lindex $pattern [expr {$k % [llength $pattern]}]]
         if {$d ni {0 1}} { error "decision '$d' is neither 0 nor 1" }
         incr count $d
     }
     return $count
+}
+
+# Change of the integrator state over n cycles from counted cycle first on,
+# from the states at the end of phase 1 of each counted cycle. n must be a
+# whole number of chopper periods, so that the span holds as many transfers
+# in each chopper set.
+proc offset::drift {states first n} {
+    variable chop
+    if {$n <= 0 || $n % (2 * $chop) != 0} {
+        error "a span of $n cycles is not a whole number of $chop + $chop cycle chopper periods"
+    }
+    if {$first < 0 || $first + $n >= [llength $states]} {
+        error "cycles $first to [expr {$first + $n}] lie outside the [llength $states] states"
+    }
+    return [expr {[lindex $states [expr {$first + $n}]] - [lindex $states $first]}]
 }
 
 # Analysis time that ngspice reports at the end of a log.
@@ -368,8 +405,10 @@ Vstb  sstb  0     PULSE(0 {vdd} @FIRST@ 1n 1n @HALF@ @TCLK@)
 Rstb  sstb  STB   1k
 Cw_stb STB  0     4f
 
-* integrator outputs in hold: OTA output resistance into C_I, then the
-* output chopper
+* integrator outputs in hold: OTA output resistance into C_I
+* The 20 kOhm and 8 fF between C_I and the comparator stand where the output
+* chopper was. Keep them: with the comparator straight on C_I and 12 fF, the
+* fine ramp of tt sample 1 stopped at a strobe with a too small time step.
 Vcm   cm    0     @CM@
 Vdp   dp    cm    PWL(@RAMP@)
 Vdn   dn    cm    PWL(@RAMPN@)
@@ -499,6 +538,31 @@ proc offset::printed {path what} {
 # alternates.
 proc offset::loop_pattern {comp_offset state} {
     return [expr {-2.0 * $state > $comp_offset ? {1 0} : {0 1}}]
+}
+
+# Pattern of the next drift run where the comparator left a repeated
+# pattern: the pattern up to the first cycle it left, its decision there,
+# then alternation to the end of the decisions. Up to that cycle the
+# decisions are the loop's own, so each run holds the loop's pattern over
+# at least one more cycle than the last.
+proc offset::corrected {pattern decisions} {
+    set n [llength $decisions]
+    if {$n == 0 || [llength $pattern] == 0} { error "no decisions to follow" }
+    set next {}
+    for {set k 0} {$k < $n} {incr k} {
+        set d [lindex $decisions $k]
+        if {$d ni {0 1}} { error "decision '$d' is neither 0 nor 1" }
+        set forced [lindex $pattern [expr {$k % [llength $pattern]}]]
+        if {$d != $forced} {
+            for {} {$k < $n} {incr k} {
+                lappend next $d
+                set d [expr {1 - $d}]
+            }
+            return $next
+        }
+        lappend next $forced
+    }
+    error "the comparator followed the pattern"
 }
 
 # Whether the comparator decided as the forced pattern did in every cycle.

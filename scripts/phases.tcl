@@ -8,27 +8,39 @@ namespace eval phases {
     # supply ramp from zero: every line follows the supply until it ends,
     # and the phases start once it has
     variable ramp  10e-6
-    # edge times within a cycle (s), phi1 from the cycle start
+    # edge times (s): the rises of phase 1 from the cycle start, the falls
+    # of phase 2 from the next one, the rest from the fall of CLK at T/2.
+    # The chopper lines switch 0.3 ns apart, after P1E has fallen and
+    # before P1 falls.
     variable at {
-        p1_rise   6e-9    p1e_rise  8e-9    p1d_rise  21e-9   chop      8e-9
+        p1_rise   6e-9    p1e_rise  8e-9    p1d_rise  21e-9
         d_change  12e-9
         p1e_fall  1.0e-9  p1_fall   4e-9    p2_rise   10e-9   p2e_rise  12e-9
         p2e_fall  -3e-9   p2_fall   0.0
+        chop_off_pmos 3.0e-9  chop_off_nmos 3.3e-9
+        chop_on_pmos  3.6e-9  chop_on_nmos  3.9e-9
     }
+    # the controller toggles CHOP every 8 counted cycles
+    variable chop  8
+    # chopper lines: the set each gates and the device it drives
+    variable lines {CA {a nmos} CAB {a pmos} CB {b nmos} CBB {b pmos}}
 }
 
 # Levels (0 or 1) of one signal over a run, as a list of {time level} pairs
 # at its edges. Cycle k starts at t0 + k T, k from -resets to cycles - 1;
 # reset cycles that start within the supply ramp have no edges.
 # bits: d of each counted cycle; d is 1 in the reset cycles (DB held low).
-# Signals: P1 P2 P1E P2E P1D STB CH RSTI R1 R2 B1 B0, with pol for B1, B0
-# (e = d xor POL: B1 in phase 1 and B0 in phase 2 when e is 1).
+# Signals: P1 P2 P1E P2E P1D STB RSTI R1 R2 B1 B0, with pol for B1, B0
+# (e = d xor POL: B1 in phase 1 and B0 in phase 2 when e is 1), and the
+# chopper lines CA CAB CB CBB.
 proc phases::events {signal t0 resets bits pol} {
     variable tclk
     variable at
     variable ramp
+    variable lines
     set half [expr {$tclk / 2.0}]
     set cycles [llength $bits]
+    if {[dict exists $lines $signal]} { return [chopper $signal $t0 $cycles] }
     set events {}
     for {set k [expr {-$resets}]} {$k < $cycles} {incr k} {
         set tc [expr {$t0 + $k * $tclk}]
@@ -51,13 +63,6 @@ proc phases::events {signal t0 resets bits pol} {
             R2   { set pulse [expr {$d ? $p1d : $p2}] }
             B1   { set pulse [expr {$e ? $p1d : $p2}] }
             B0   { set pulse [expr {$e ? $p2 : $p1d}] }
-            CH   {
-                # toggles early in phase 1 of every counted cycle, low in reset
-                if {$k >= 0} {
-                    lappend events [list [expr {$tc + [dict get $at chop]}] [expr {$k % 2 == 0}]]
-                }
-                continue
-            }
             RSTI {
                 # released 2 ns after phase 1 of the first counted cycle
                 # begins, as a controller clocked on that edge does
@@ -71,6 +76,29 @@ proc phases::events {signal t0 resets bits pol} {
             lassign $pulse rise fall
             lappend events [list $rise 1] [list $fall 0]
         }
+    }
+    return $events
+}
+
+# Levels of one chopper line, set a from time 0 through reset. The chopper
+# flips between the fall of CLK and the fall of P1 of every chop-th counted
+# cycle k, so phase 2 of cycle k is the first in the new set. Break before
+# make: the old set's PMOS line rises, its NMOS line falls, then the new
+# set's PMOS line falls and its NMOS line rises.
+proc phases::chopper {line t0 cycles} {
+    variable tclk
+    variable at
+    variable chop
+    variable lines
+    lassign [dict get $lines $line] owner device
+    set on [expr {$device eq "nmos"}]
+    set state a
+    set events [list [list 0.0 [expr {$owner eq $state ? $on : !$on}]]]
+    for {set k $chop} {$k < $cycles} {incr k $chop} {
+        set state [expr {$state eq "a" ? "b" : "a"}]
+        set turn [expr {$owner eq $state ? "on" : "off"}]
+        set t [expr {$t0 + ($k + 0.5) * $tclk + [dict get $at chop_${turn}_$device]}]
+        lappend events [list $t [expr {$turn eq "on" ? $on : !$on}]]
     }
     return $events
 }
@@ -117,9 +145,7 @@ Cw_vbec VBEC 0    15f
 Cw_vcmi VCMI 0    15f
 Cw_sp   SP   0    4f
 Cw_sn   SN   0    4f
-Cw_op   OP   0    5f
-Cw_on   ON   0    5f
-Cw_intp INTP 0    8f
-Cw_intn INTN 0    8f
+Cw_intp INTP 0    12f
+Cw_intn INTN 0    12f
 Cw_q    Q    0    3f}
 }

@@ -95,11 +95,73 @@ same phase_dac_no_overlap {overlaps $edges R1 R2} 0
 same phase_input_no_overlap {overlaps $edges EPP EPN} 0
 # reset falls in phase 2 of the last reset cycle, once
 same phase_reset {dict get $edges RSTI} [list 0.0 1 [expr {2.75 * $T}] 0]
-# the chopper rests in reset, then flips once a cycle: 8 counted cycles and
-# the ninth, whose phase 1 closes the record
-same phase_chop_reset {level_at [dict get $edges CH] [expr {2.9 * $T}]} 0
-same phase_chop_first {level_at [dict get $edges CH] [expr {3.2 * $T}]} 1
-same phase_chop_count {expr {[llength [dict get $edges CH]] / 2 - 1}} 9
+
+# chopper lines over 3 reset and 20 counted cycles: set a in reset, set b
+# from phase 2 of cycle 8, set a again from phase 2 of cycle 16, each flip
+# 0.9, 1.0, 1.3 and 1.4 ns after the fall of CLK, the old set first
+set long [offset::phase_edges 3 20 {1 0}]
+proc chop_levels {edges t} {
+    set levels {}
+    foreach line {CA CAB CB CBB} { lappend levels [level_at [dict get $edges $line] $t] }
+    return $levels
+}
+same phase_chop_reset {chop_levels $long [expr {2.9 * $T}]} {1 0 0 1}
+same phase_chop_cycle7 {chop_levels $long [expr {(3 + 7.75) * $T}]} {1 0 0 1}
+same phase_chop_cycle8_phi1 {chop_levels $long [expr {(3 + 8.45) * $T}]} {1 0 0 1}
+same phase_chop_cycle8_phi2 {chop_levels $long [expr {(3 + 8.75) * $T}]} {0 1 1 0}
+same phase_chop_cycle16_phi1 {chop_levels $long [expr {(3 + 16.45) * $T}]} {0 1 1 0}
+same phase_chop_cycle16_phi2 {chop_levels $long [expr {(3 + 16.75) * $T}]} {1 0 0 1}
+same phase_chop_end {chop_levels $long [expr {(3 + 20.4) * $T}]} {1 0 0 1}
+# each line: its level at 0 and one edge in each flip, at its own time
+foreach {line first second} {CA 1.0 1.4  CAB 0.9 1.3  CB 1.4 1.0  CBB 1.3 0.9} {
+    set times {}
+    foreach {t v} [dict get $long $line] { lappend times $t }
+    set expected [list 0.0 [expr {(3 + 8.5) * $T + $first * 1e-9}] [expr {(3 + 16.5) * $T + $second * 1e-9}]]
+    set error 1.0
+    if {[llength $times] == 3} {
+        set error 0.0
+        foreach t $times e $expected { set error [expr {max($error, abs($t - $e))}] }
+    }
+    near phase_chop_times_$line {set error} 0.0 1e-15
+}
+
+# Order of the chopper edges within 10 ns from time from, as line and sign.
+proc chop_order {edges from} {
+    set list {}
+    foreach line {CA CAB CB CBB} {
+        foreach {t v} [dict get $edges $line] {
+            if {$t > $from && $t < $from + 10e-9} { lappend list [list $t $line[expr {$v ? "+" : "-"}]] }
+        }
+    }
+    set order {}
+    foreach edge [lsort -real -index 0 $list] { lappend order [lindex $edge 1] }
+    return $order
+}
+same phase_chop_order_ab {chop_order $long [expr {(3 + 8.5) * $T}]} {CAB+ CA- CBB- CB+}
+same phase_chop_order_ba {chop_order $long [expr {(3 + 16.5) * $T}]} {CBB+ CB- CAB- CA+}
+# break before make: no instant with a device of each set on
+proc both_sets {edges} {
+    set count 0
+    foreach line {CA CAB CB CBB} {
+        foreach {t v} [lrange [dict get $edges $line] 2 end] {
+            foreach probe [list [expr {$t - 0.05e-9}] [expr {$t + 0.05e-9}]] {
+                lassign [chop_levels $edges $probe] ca cab cb cbb
+                if {($ca || !$cab) && ($cb || !$cbb)} { incr count }
+            }
+        }
+    }
+    return $count
+}
+same phase_chop_break {both_sets $long} 0
+# the flip lies between the fall of P1E and the fall of P1
+set flip [expr {(3 + 8.5) * $T}]
+same phase_chop_after_p1e {expr {[level_at [dict get $long P1E] [expr {$flip + 0.85e-9}]] == 0
+                                 && [chop_levels $long [expr {$flip + 0.85e-9}]] eq {1 0 0 1}}} 1
+same phase_chop_before_p1 {expr {[level_at [dict get $long P1] [expr {$flip + 1.45e-9}]] == 1
+                                  && [chop_levels $long [expr {$flip + 1.45e-9}]] eq {0 1 1 0}}} 1
+# the PWL of CB: low from the start, up 1.4 ns after the fall of CLK in cycle 8
+same phase_chop_pwl {lrange [offset::pwl [dict get $long CB] 1.2] 0 5} \
+    [list 0 0 [format %.12g [expr {$flip + 1.4e-9}]] 0 [format %.12g [expr {$flip + 2.4e-9}]] 1.2]
 # strobes only in counted cycles
 same phase_strobe_reset {level_at [dict get $edges STB] [expr {2.2 * $T}]} 0
 same phase_strobe_counted {level_at [dict get $edges STB] [expr {4.2 * $T}]} 1
@@ -119,6 +181,10 @@ refuses pwl_close {offset::pwl {0.0 0 1e-6 1 1.0005e-6 0} 1.2} {closer}
 
 same ones_pattern {offset::ones {1 0 0 1} 8} 4
 same ones_part {offset::ones {1 0 0 1} 3} 1
+# from cycle 2: 0 0, and from cycle 1: 1 0 0
+same ones_from {offset::ones {1 1 0 0 0} 2 2} 0
+same ones_from_one {offset::ones {1 1 0 0 0} 3 1} 1
+refuses ones_before_start {offset::ones {1 0} 2 -1} {cycle 0}
 refuses ones_garbled {offset::ones {1 x} 2} {neither}
 refuses ones_none {offset::ones {1 0} 0} {no decisions}
 
@@ -177,10 +243,29 @@ same pattern_positive_offset {offset::loop_pattern 5.8e-3 0.3e-3} {0 1}
 same pattern_negative_offset {offset::loop_pattern -3.2e-3 0.3e-3} {1 0}
 same pattern_state_wins {offset::loop_pattern -0.2e-3 0.3e-3} {0 1}
 same pattern_state_negative {offset::loop_pattern 0.2e-3 -0.3e-3} {1 0}
+# the pattern up to the first decision that left it, then alternation
+same corrected_late {offset::corrected {1 0} {1 0 1 1 1 0}} {1 0 1 1 0 1}
+same corrected_first {offset::corrected {1 0} {0 1 0 1}} {0 1 0 1}
+same corrected_low {offset::corrected {0 1 0 1 0 1} {0 1 0 1 1 1}} {0 1 0 1 1 0}
+same corrected_repeat {offset::corrected {1 0 1 1 0 1} {1 0 1 1 1 1}} {1 0 1 1 1 0}
+same corrected_zeros {offset::corrected {1 0 1 1 0 1} {1 0 0 0 0 0}} {1 0 0 1 0 1}
+refuses corrected_followed {offset::corrected {1 0} {1 0 1 0}} {followed}
+refuses corrected_garbled {offset::corrected {1 0} {1 x 1 0}} {neither}
+refuses corrected_empty {offset::corrected {1 0} {}} {no decisions}
 same follows_yes {offset::follows {1 0 1 0} {1 0}} 1
 same follows_other {offset::follows {0 1 0 1} {1 0}} 0
 same follows_slip {offset::follows {1 0 0 0} {1 0}} 0
 same follows_none {offset::follows {} {1 0}} 0
+
+# drift over whole chopper periods: states of 1 uV per cycle squared
+set squares {}
+for {set k 0} {$k <= 40} {incr k} { lappend squares [expr {1e-6 * $k * $k}] }
+near drift_period {offset::drift $squares 4 16} [expr {1e-6 * (20 * 20 - 4 * 4)}] 1e-15
+near drift_periods {offset::drift $squares 0 32} [expr {1e-6 * 32 * 32}] 1e-15
+refuses drift_half_period {offset::drift $squares 4 8} {whole number}
+refuses drift_none {offset::drift $squares 4 0} {whole number}
+refuses drift_outside {offset::drift $squares 10 32} {outside}
+refuses drift_before {offset::drift $squares -1 16} {outside}
 
 # the input offset from the drift: -C_I dvci / (n C_S) when the ones cancel
 near drift_input {kulon::residue_input 16e-6 4 8 200e-15 250e-15 0.055 500e-15} \

@@ -71,9 +71,96 @@ set rsti [phases::events RSTI $t0 4 $bits 0]
 same phases_rst_high {level_at $rsti [expr {$t0 - 0.25 * $tclk}]} 1
 same phases_rst_high_at_edge {level_at $rsti $t0} 1
 same phases_rst_low {level_at $rsti [expr {$t0 + 10e-9}]} 0
-set ch [phases::events CH $t0 4 $bits 0]
-same phases_chop_0 {level_at $ch [expr {$t0 + 0.5 * $tclk}]} 1
-same phases_chop_1 {level_at $ch [expr {$t0 + 1.5 * $tclk}]} 0
+
+# ---- chopper lines ---------------------------------------------------------
+# 20 counted cycles: flips at the end of phase 1 of cycles 8 (to set b) and
+# 16 (back to set a), the lines 3.0, 3.3, 3.6 and 3.9 ns after the fall of
+# CLK, the old set first
+set run [lrepeat 20 0]
+foreach line {CA CAB CB CBB} {
+    set chopper($line) [phases::events $line $t0 4 $run 0]
+}
+proc line_levels {t} {
+    global chopper
+    return [list [level_at $chopper(CA) $t] [level_at $chopper(CAB) $t] [level_at $chopper(CB) $t] [level_at $chopper(CBB) $t]]
+}
+# set a: CA high, CAB low, CB low, CBB high
+same phases_chop_from_start {line_levels 0.0} {1 0 0 1}
+same phases_chop_reset {line_levels [expr {$t0 - 0.25 * $tclk}]} {1 0 0 1}
+same phases_chop_cycle7_phi2 {line_levels [expr {$t0 + 7.75 * $tclk}]} {1 0 0 1}
+same phases_chop_cycle8_phi1 {line_levels [expr {$t0 + 8.25 * $tclk}]} {1 0 0 1}
+same phases_chop_cycle8_phi2 {line_levels [expr {$t0 + 8.75 * $tclk}]} {0 1 1 0}
+same phases_chop_cycle16_phi1 {line_levels [expr {$t0 + 16.25 * $tclk}]} {0 1 1 0}
+same phases_chop_cycle16_phi2 {line_levels [expr {$t0 + 16.75 * $tclk}]} {1 0 0 1}
+same phases_chop_cycle19_phi2 {line_levels [expr {$t0 + 19.75 * $tclk}]} {1 0 0 1}
+# each line: its reset level and two edges, nothing in the other cycles
+foreach {line first second} {CA 3.3 3.9  CAB 3.0 3.6  CB 3.9 3.3  CBB 3.6 3.0} {
+    set expected [list 0.0 [expr {$t0 + 8.5 * $tclk + $first * 1e-9}] \
+                      [expr {$t0 + 16.5 * $tclk + $second * 1e-9}]]
+    set error 1.0
+    if {[llength $chopper($line)] == 3} {
+        set error 0.0
+        foreach event $chopper($line) t $expected {
+            set error [expr {max($error, abs([lindex $event 0] - $t))}]
+        }
+    }
+    near phases_chop_times_$line {set error} 0.0 1e-15
+}
+# fewer than 9 counted cycles: no flip
+same phases_chop_short {llength [phases::events CB $t0 4 {1 0 0 1 1 0 0 1} 0]} 1
+
+# Mid-rail crossings of a PWL text between 0 and high, as {time rising}.
+proc crossings {text high} {
+    set result {}
+    set points {}
+    foreach {t v} $text { lappend points [list $t $v] }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        set mid [expr {$high / 2.0}]
+        if {($va - $mid) * ($vb - $mid) < 0} {
+            lappend result [list [expr {$ta + ($mid - $va) / ($vb - $va) * ($tb - $ta)}] [expr {$vb > $va}]]
+        }
+    }
+    return $result
+}
+
+# Order of the chopper lines' mid-rail crossings after time from, by name.
+proc line_order {from} {
+    global chopper
+    set edges {}
+    foreach line {CA CAB CB CBB} {
+        foreach crossing [crossings [phases::pwl $chopper($line) 0 1.2] 1.2] {
+            lassign $crossing t rising
+            if {$t > $from} { lappend edges [list $t $line[expr {$rising ? "+" : "-"}]] }
+        }
+    }
+    set order {}
+    foreach edge [lrange [lsort -real -index 0 $edges] 0 3] { lappend order [lindex $edge 1] }
+    return $order
+}
+# break before make through the PWL: the old set's PMOS line up, its NMOS
+# line down, then the new set's PMOS line down and its NMOS line up
+same phases_chop_order_ab {line_order $phases::ramp} {CAB+ CA- CBB- CB+}
+same phases_chop_order_ba {line_order [expr {$t0 + 12 * $tclk}]} {CBB+ CB- CAB- CA+}
+# the flip lies between the end of P1E's fall and the fall of P1
+proc edges_within {events from to} {
+    set times {}
+    foreach event $events {
+        if {[lindex $event 0] > $from && [lindex $event 0] < $to} { lappend times [lindex $event 0] }
+    }
+    return $times
+}
+set flip [expr {$t0 + 8.5 * $tclk}]
+set flip_edges {}
+foreach line {CA CAB CB CBB} {
+    lappend flip_edges {*}[edges_within $chopper($line) $flip [expr {$flip + 20e-9}]]
+}
+set p1e_fall [edges_within [phases::events P1E $t0 4 $run 0] $flip [expr {$flip + 20e-9}]]
+set p1_fall [edges_within [phases::events P1 $t0 4 $run 0] $flip [expr {$flip + 20e-9}]]
+same phases_chop_four_edges {llength $flip_edges} 4
+same phases_chop_after_p1e {expr {[tcl::mathfunc::min {*}$flip_edges] >= $p1e_fall + $phases::edge}} 1
+same phases_chop_before_p1 {expr {[tcl::mathfunc::max {*}$flip_edges] < $p1_fall}} 1
 
 # ---- PWL text ---------------------------------------------------------------
 same phases_pwl {phases::pwl {{2e-5 1} {3e-5 0}} 0 1.2} \
