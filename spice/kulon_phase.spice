@@ -71,6 +71,17 @@ XMPB M2 B  M1   VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u p
 XMPC Y  C  M2   VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends kulon_phase_nor3
 
+.subckt kulon_phase_nor4 A B C D Y VDDA VSSA
+XMNA Y  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNB Y  B  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNC Y  C  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMND Y  D  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPA M1 A  VDDA VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPB M2 B  M1   VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPC M3 C  M2   VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPD Y  D  M3   VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+.ends kulon_phase_nor4
+
 .subckt kulon_phase_nand2 A B Y VDDA VSSA
 XMNA M  A  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNB Y  B  M    VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -167,7 +178,9 @@ Xb0d   R2B   B0B    POL  POLB VDDA VSSA kulon_phase_tg
 * the NMOS line of the other set, which that set's chain drives last, so a
 * set turns on only once both gates of the other are off; outside the
 * window the pair holds its state. RST forces set a.
-Xcen   CLKI  P1B   RST  CEN  VDDA VSSA kulon_phase_nor3
+* the window opens once P1E is low as well, so no flip starts before the
+* top plates are off VCMI
+Xcen   CLKI  P1E  P1B  RST  CEN  VDDA VSSA kulon_phase_nor4
 Xceb   CEN   CENB   VDDA VSSA         kulon_phase_inv
 Xcki   CHOP  CHOPB  VDDA VSSA         kulon_phase_inv
 Xcs    CHOPB CENB   CS   VDDA VSSA    kulon_phase_nor2
