@@ -2,7 +2,7 @@
 # Makefile  Kulon-gauge tests, benches and sign-off
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/kulon.toml
-BENCHES := bias ota comp phase tc refload loop states offset match
+BENCHES := bias ota comp phase hold tc refload loop states offset match
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all setup check main layout png signoff lock clean loop-fine crossed refload-schematic $(BENCHES)
@@ -16,8 +16,9 @@ setup:
 check: setup
 	tclsh tests/run.tcl
 
-# the whole loop on transistors at the typical corner
-main: setup layout loop-tt
+# the whole loop on transistors at the typical corner, with progress lines
+main: setup layout
+	tclsh scripts/main.tcl
 
 # drawn reference core: GDS of kulon_bias and kulon_ref in build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -44,7 +45,7 @@ loop-fine: setup
 
 # block benches at the crossed corners of sweeps/crossed.toml, outside CI;
 # the logs are kept in build/crossed and summed up in the README
-CROSSED_BENCHES := bias ota comp phase refload
+CROSSED_BENCHES := bias ota comp phase hold refload
 CROSSED_CORNERS := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_cold_bcs,ff_hot_wcs
 crossed: setup layout
 	mkdir -p build/crossed

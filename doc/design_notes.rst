@@ -390,15 +390,14 @@ simulations in ngspice with the kit's models.
     the whole kulon_sc in one settling transient. It takes about
     4 minutes a corner.
 
-6.3 The OTA chopper flips during the strobe (open)
+6.3 The OTA chopper flipped during the strobe (closed by 7.1)
     CH flips 6.5 ns after CLK in kulon_phase at tt, 0.5 ns after the
     strobe and 0.3 ns after P1E, while the OTA still recovers from the
     comparator's kick and the phase edges, so charge held on the OTA
     inputs moves between the summing nodes. The offset bench gives an
     offset before calibration of 426 uV (sigma of 16 samples, tt); in a
     diagnostic run with the flip 300 ns after the strobe, sample 14 went
-    from 174 to 24 uV. Calibration removes a static offset, so this is
-    listed (chop-timing) and not yet changed.
+    from 174 to 24 uV. The flip now falls at the end of phase 1 (7.1).
 
 6.4 Offset bench
     * With kulon_sc attached the bias found no running operating point
@@ -411,3 +410,50 @@ simulations in ngspice with the kit's models.
       checks that the comparator's decisions follow it.
     * A 200 uV input applied to one sample reads 196.5 uV.
 
+
+7. Integrator and chopper
+-------------------------
+
+7.1 The integrator lost part of its state at every chopper flip
+    The output chopper sat between the OTA outputs and INTP/INTN, and
+    CH was a driven copy of CHB. At a flip the OTA output nodes (about
+    91 fF) charge-shared with the integrator outputs (about 94 fF), and
+    for one driver delay all four devices of each chopper conducted. The
+    hold bench (OTA, kulon_sc and kulon_comp, bench phases, the flip
+    6.5 ns after CLK) kept 0.965 (tt), 0.967 (ss_cold) and 0.960
+    (ff_hot) of the state across phase 1 on that netlist (signoff sim,
+    hold bench, schematic, tree a4008fc).
+
+    The output chopper now sits at the fold nodes inside kulon_ota,
+    between the input pair and the PMOS cascodes, so OUTP and OUTN stay
+    on C_I. kulon_phase makes four break-before-make lines from the pin
+    CHOP. A first version took the flip 15 ns into phase 1, after the
+    decision, and still lost 2.5 % at tt: the strobe and the phase 1
+    edges leave SP and SN up to 13.5 mV apart for about 100 ns, and a
+    flip then swaps the charge on the OTA's input gates between the two
+    sides. The flip is now let through only between the fall of CLK (and
+    of P1E) and the fall of P1, when the OTA has settled through phase
+    1. The hold bench, with the flip at that point and a cycle without
+    transfer, then gives 64 ppm (tt), 43 ppm (ss_cold) and 48 ppm
+    (ff_hot) (signoff sim, schematic); without a flip it gives 14 ppm at
+    tt, from the strobe and the CMFB.
+
+7.2 Loop numerics
+    The loop and states decks now run with cshunt = 1e-14 (10 fF from
+    every node to ground, a uniform wire estimate) and trtol = 10, and
+    without the forced time points after each clock edge. With trtol 100
+    and no node capacitance, one Newton step that threw a small logic
+    node past a rail ended the run (4.1); the whole-loop runs with these
+    settings converted at every corner (shared tool notes, whole-loop
+    section).
+
+7.3 Reset cycles of the loop
+    32-cycle runs of the loop bench at each corner with 26 reset cycles
+    (signoff sim, extracted core, schematic rest) recorded dVBE at the end
+    of every phase from the supply ramp on. dVBE comes within 1e-4 of its
+    value in the count from cycle 7 at tt and ff_hot and from cycle 19 at
+    ss_cold (the clock starts at cycle 3, the supply ramp ends at
+    10 us). VBE1 itself moves by about 40 uV when the count begins,
+    because the DAC load changes with d, which dVBE does not see. The
+    loop and states benches take 10 reset cycles at tt and ff_hot and 20
+    at ss_cold.

@@ -57,7 +57,9 @@ main conversion runs in the ``loop`` bench.
      - Magic's npn generator gives GDS that the kit's deck refuses.
      - blocks layout
      - Take the kit's npn13G2 cells from its GDS library.
-     - Layout of the core: not built yet, pending.
+     - ``layout/core.tcl`` places the kit's cells; ``signoff/core.toml``
+       checks DRC and LVS of kulon_bias and kulon_ref, and its planted
+       fault moves the middle npn column onto VBE1.
    * - R5
      - The gain-error budget lacked the curvature of dVBE - VBE/lambda and a
        single conversion's quantisation.
@@ -393,3 +395,115 @@ planted layout fault against the present script.
      - The refload decisions come in runs (1 1 1 1 0 0 0 0).
      - ``refload`` bench.
 
+
+6. Review of the integrator and its chopper
+-------------------------------------------
+
+The review of the second landing found that the integrator lost part of
+its state at every chopper flip. Rows D1 to D4 are its findings. The
+fix moves the output chopper to the fold nodes inside kulon_ota, makes
+the chopper lines break before make, and takes the flip rate from a new
+pin CHOP that the controller toggles every 8 cycles (f_S/16). One
+reviewer who had no part in the change read it against the
+specification before it was built and ran operating points of the
+changed OTA core at tt, ss_cold and ff_hot and the phase generator under
+the phase bench's stimulus; rows E1 to E5 are its findings. Checks that
+found nothing: fold-switch drop (0.18 to 0.28 mV) and fold-source
+headroom at every corner, off leakage of the fold switches (0.16 pA at
+ff_hot), charge exchanged by the input gates at a flip (2.7e-5 to 5.1e-5
+of the state, hand estimate from the gate overlap and the cascode gain),
+the fold-node pole (about 1 degree at the crossover), the CMFB dip at a
+flip (1 to 3 mV), reset and start-up of the chopper latch, and equal
+cycles in each chopper state over every whole number of 16 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - D1
+     - The output chopper between the OTA outputs and INTP/INTN
+       charge-shared about 91 fF with about 94 fF at every flip. The hold
+       deck on that netlist lost 3.5 % (tt), 3.3 % (ss_cold) and 4.0 %
+       (ff_hot) of the state per flip, so the loop leaked: whole
+       conversions read 20 mV 2.5 to 4.1 % low once corrected by their
+       residue.
+     - blocks gain_error, inl, dr, offset_cal
+     - The output chopper sits at the fold nodes, between the input pair
+       and the PMOS cascodes (four PMOS); OUTP and OUTN stay on C_I. The
+       flip is let through only at the end of phase 1 (design note 7.1).
+     - ``hold`` bench, rows hold_state and hold_level, every corner.
+   * - D2
+     - CH = drv(CHB): for one driver delay at every flip all four
+       devices of a chopper conducted.
+     - degrades D1
+     - Four lines from a cross-coupled NOR pair; each set's NMOS line,
+       driven last, gates the other set's NOR.
+     - ``phase`` bench, row chop_overlap, every corner.
+   * - D3
+     - The 2-count rows pass gain errors of about 4 %, and the state runs
+       at zero input read balanced inside a dead zone.
+     - blocks the evidence for the model rows
+     - The loop bench prints the count corrected by its final residue
+       against the balance; the states bench adds a 0.5 mV input and
+       prints each case's residue-corrected error. The cycle-by-cycle
+       comparison with the model waits for the model.
+     - ``loop`` bench, row loop_residue (0.1 count), every corner;
+       ``states`` bench, resid_small.
+   * - D4
+     - The fixed code nearest 3500 ppm/C spends about 0.34 % of gain
+       error on the curvature of dVBE.
+     - degrades gain-error margin
+     - The fixed code is to be chosen by the smallest worst-case gain
+       error in the model.
+     - ``model`` bench: not built yet, pending.
+   * - E1
+     - The hold row measures the output voltage, which on a floating
+       summing node also moves by twice the OTA offset at a flip, with no
+       charge lost; with mismatch the row would fail on a sound circuit,
+       and at nominal it cannot see mismatched injection (about 30 aC a
+       flip, hand estimate).
+     - degrades the evidence
+     - The row runs at nominal, where the offset is near zero, and over a
+       whole cycle without transfer, so it holds the part that scales
+       with the state. A charge per flip that does not scale with the
+       state is an offset, which calibration removes and the offset
+       bench reports.
+     - ``hold`` bench; ``offset`` bench.
+   * - E2
+     - With CHOP changing on the rise of CLK the proposed flip came
+       before P2E had fallen (0.75 ns at tt) and during the strobe.
+     - minor
+     - The flip is taken only between the fall of CLK and the fall of P1.
+       A flip 15 ns into phase 1, tried first, still lost 2.5 % at tt
+       (design note 7.1).
+     - ``phase`` bench, row chop_window; ``hold`` bench.
+   * - E3
+     - CHOP toggles during a conversion and comes from the controller, so
+       the loop bench's source stands in for logic that acts during the
+       run.
+     - degrades conformance
+     - Not changed: a divide-by-16 in kulon_phase adds 60 to 80
+       transistors to the cell that dominates the loop's CPU time. The
+       loop bench drives CHOP as the controller will (2 ns after the CLK
+       edge, 1 kOhm, 5 ns edges); the controller's own bench checks its
+       CHOP sequence. Running the controller in the loop is listed.
+     - pending ``loop-controller``.
+   * - E4
+     - Mid-rail crossings are not where the chopper devices conduct: the
+       fold PMOS conduct up to a gate voltage of 0.87 V at ff_hot.
+     - minor
+     - The phase bench takes a set as conducting from the moment any of
+       its lines leaves its off rail by 10 % of VDD, and as off only when
+       every line is within 10 % of it.
+     - ``phase`` bench, rows chop_overlap and chop_window.
+   * - E5
+     - The proposal named the new cascode-source nodes YP and YN, which
+       are the sink drains of kulon_ota.
+     - minor
+     - The nodes are ZP and ZN.
+     - ``ota`` bench.

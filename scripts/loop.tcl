@@ -6,7 +6,7 @@ namespace eval loop {
     variable tclk     3.90625e-6
     # reset cycles a corner needs for the bias, the reference and the CMFB
     # to settle (design note 7.3); a corner not listed takes the longest
-    variable resets   {tt 20 ss_cold 20 ff_hot 20}
+    variable resets   {tt 10 ss_cold 20 ff_hot 10}
     # the controller toggles CHOP every 8 cycles (f_S/16)
     variable chop     8
     variable root     [file dirname [file dirname [file normalize [info script]]]]
@@ -84,8 +84,9 @@ proc loop::deck {name options} {
 * own: it keeps the small logic nodes from being thrown past a rail by one
 * Newton step, which the compiled MOS models cannot recover from. trtol 10
 * lets the truncation error cut the step before each edge, where trtol 100
-* left Newton failure as the only step control. Step at most 20 ns.
-.option trtol=10 cshunt=1e-14
+* left Newton failure as the only step control. KLU factors the matrix
+* several times faster than Sparse at ss_cold. Step at most 20 ns.
+.option trtol=10 cshunt=1e-14 klu
 @FINE@
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the

@@ -162,3 +162,12 @@ near residue_ratio {kulon::residue_counts 0.0 128 256 0.010 100e-15 200e-15 0.05
     [expr {-256 * 0.020 / 0.055 / 2.0}] 1e-6
 refuses residue_no_cycles {kulon::residue_counts 0.0 0 0 0.020 225e-15 225e-15 0.055 0.5e-12} {cycles}
 refuses residue_no_reference {kulon::residue_counts 0.0 10 20 0.020 225e-15 225e-15 0.0 0.5e-12} {V_REF}
+
+# ---- progress of the main conversion ----------------------------------------
+source [file join $root scripts main.tcl]
+near main_simulated {main::simulated " Reference value :  1.2e-05\r Reference value :  3.5e-04\r"} 3.5e-04 1e-12
+same main_simulated_none {main::simulated "Circuit: kulon\n"} -1
+refuses main_simulated_garbled {main::simulated " Reference value :  1.2e-05x "} {number}
+near main_stop {main::stop_time "* deck\ntran 10n 1.082e-3 0 20n\n"} 1.082e-3 1e-12
+near main_stop_prefix {main::stop_time "tran 10n 1082u 0 20n"} 1.082e-3 1e-12
+refuses main_no_tran {main::stop_time "* deck\n.end\n"} {no tran}

@@ -14,22 +14,23 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
 
 ```
             shunt 20 mOhm
-   VINP o--------+------------------------------------------------+
-   VINN o--------|--+                                             |
-                 |  |        kulon_sc                             |
-                 v  v   +-------------------------------------+   |
-   kulon_bias   C_S array (TA) -----------+                    |   |
-   PB,PBC ---> kulon_ref                  |                    |   |
-      |        VBE1,VBE8 --> C_A array (TA)+--> top plates TX --+-> C_I --+
-      |        VBEC -------> C_B bank (TB) -> M -> C_br -+      |         |
-      |                                                  |      |         |
-      +--IOTA--> kulon_ota <-- chopper <-- S_P,S_N <-----+      |         |
-                     |                                          |         |
-                     +--> chopper --> INTP,INTN ----------------+---------+
+   VINP o--------+-----------------------------------------------+
+   VINN o--------|--+                                            |
+                 |  |        kulon_sc                            |
+                 v  v   +------------------------------------+   |
+   kulon_bias   C_S array (TA) -----------+                   |   |
+   PB,PBC ---> kulon_ref                  |                   |   |
+      |        VBE1,VBE8 --> C_A array (TA)+--> top plates TX -+-> C_I --+
+      |        VBEC -------> C_B bank (TB) -> M -> C_br -+     |         |
+      |                                                  |     |         |
+      +--IOTA--> kulon_ota <-- input chopper <-- S_P,S_N-+     |         |
+                 (fold-node chopper)                           |         |
+                     |                                         |         |
+                     +--------------> INTP,INTN ---------------+---------+
                                            |
                                       kulon_comp --Q--> kulon_phase --> BIT
-   CLK, RST, CAL, SLC, POL ---------------------------> kulon_phase
-                                   phases, DAC and CTAT selects, chopper
+   CLK, RST, CAL, SLC, POL, CHOP ---------------------> kulon_phase
+                          phases, DAC and CTAT selects, chopper lines CA/CAB/CB/CBB
 ```
 
 The cells are listed in the table below.
@@ -38,16 +39,21 @@ The cells are listed in the table below.
 |---|---|
 | kulon_bias | npn13G2 dVBE/R PTAT current, cascoded PMOS mirror, start-up leg, 100 nA for the OTA; drawn (layout/core.tcl) |
 | kulon_ref | 1:8 npn13G2 pair at 80 nA a leg (VBE1, VBE8, eight separate unit devices in a 3x3 common centroid) and a CTAT leg of its own (VBEC) for the C_B lines; drawn |
-| kulon_ota | fully differential folded cascode, NMOS input, switched-capacitor CMFB, makes VCMI |
+| kulon_ota | fully differential folded cascode, NMOS input, output chopper at the fold nodes (four PMOS), switched-capacitor CMFB, makes VCMI |
 | kulon_comp | StrongARM comparator with SR latch, which holds the decision d for BIT and the DAC |
-| kulon_phase | non-overlapping phases from current-starved delay stages, early top-plate phases, strobe (off in reset), chopper toggle, DAC, CTAT and input decode, d held at 1 in reset; 168 transistors |
-| kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), choppers (2 um) and top-plate switches (1 um), C_I = 0.5 pF, T-switch reset |
+| kulon_phase | non-overlapping phases from current-starved delay stages, early top-plate phases, strobe (off in reset), break-before-make chopper lines from CHOP (flip at the end of phase 1), DAC, CTAT and input decode, d held at 1 in reset; 178 transistors |
+| kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), input chopper (2 um) and top-plate switches (1 um), C_I = 0.5 pF, T-switch reset |
 | kulon_adc | top level with wire estimates (not a listed leaf) |
 
 RST must be released with a rising edge of CLK (a controller clocked on
 that edge does so); the first counted cycle starts with that phase 1. A
 release inside phase 2 moves the DAC and bank lines while P2 is high
-(design review F2).
+(design review F2). CHOP selects the chopper state (set b when high) and
+may change with a rising edge of CLK; kulon_phase carries the flip out at
+the end of that cycle's phase 1, while the summing nodes float. The
+controller toggles CHOP every 8 cycles (f_S/16), so every whole number of
+16 cycles spends equal cycles in each state and the chopped OTA offset
+cancels in the count.
 
 ## 2. Results
 
