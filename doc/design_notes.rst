@@ -440,12 +440,21 @@ simulations in ngspice with the kit's models.
 
 7.2 Loop numerics
     The loop and states decks now run with cshunt = 1e-14 (10 fF from
-    every node to ground, a uniform wire estimate) and trtol = 10, and
-    without the forced time points after each clock edge. With trtol 100
-    and no node capacitance, one Newton step that threw a small logic
-    node past a rail ended the run (4.1); the whole-loop runs with these
-    settings converted at every corner (shared tool notes, whole-loop
-    section).
+    every node to ground, a uniform wire estimate), trtol = 10 and the
+    KLU solver, and without the forced time points after each clock
+    edge. With trtol 100 and no node capacitance, one Newton step that
+    threw a small logic node past a rail ended the run (4.1). Its effect
+    was measured on 32-cycle runs at tt with 20 reset cycles (signoff
+    sim, extracted core, schematic rest). Without cshunt the run stopped
+    with "timestep too small" inside the reset, at 41.0 us with trtol 10
+    and at 17.6 us with trtol 100 (both with KLU; 64.4 us with trtol 10
+    and Sparse), so no counted cycle ran both ways and the count could
+    not be compared. Over the reset cycles that both ran, the bias
+    started about one cycle later without cshunt, and dVBE at the end of
+    cycles 7, 8 and 9 differed by -547, -219 and -44 ppm, converging.
+    KLU against Sparse on the same deck gave the same count and the same
+    residue-corrected error within 0.0001 count at tt and ss_cold, and
+    cut the matrix factor time at ss_cold from 224 s to 24 s.
 
 7.3 Reset cycles of the loop
     32-cycle runs of the loop bench at each corner with 26 reset cycles
@@ -457,3 +466,15 @@ simulations in ngspice with the kit's models.
     because the DAC load changes with d, which dVBE does not see. The
     loop and states benches take 10 reset cycles at tt and ff_hot and 20
     at ss_cold.
+
+7.4 Cost of the loop with the present cells
+    32-cycle runs of the loop bench with the reset cycles of 7.3
+    (signoff sim, 3 to 5 ngspice runs sharing the 8 cores) took 10.2 s of
+    CPU a cycle at tt and ff_hot and 10.0 s at ss_cold, about 2460
+    (tt) and 2620 (ss_cold) Newton iterations a cycle over 3.3 iterations
+    a time point. A 256-cycle conversion then takes
+    about 45 to 46 min of CPU at each corner. With Sparse the same deck
+    took 11.6 s (tt) and 15.6 s (ss_cold) a cycle. The counts of those
+    runs were 22 (tt), 23 (ss_cold) and 21 (ff_hot), 0.19, 0.57 and 0.17
+    from their balance, and the residue-corrected errors were -0.0011,
+    -0.0014 and -0.0015 count.
