@@ -4,9 +4,10 @@ kulon_ota in kulon_sc with kulon_comp: integrator state across phase 1
 * ------------------------------------------------------------------
 
 .param per=3.90625u half={per/2} gap=10n lead=5n edge=2n late=15n
-* chopper flip between the fall of P1E and of P1, as kulon_phase gives it:
+* chopper flip between the fall of P1E and of P1, in kulon_phase's order:
 * the old set's PMOS line, then its NMOS line, then the new set's PMOS and
-* NMOS lines, one driver delay apart
+* NMOS lines. The bench edges are slower and wider apart than the cell's
+* (design review G3).
 .param tflip={half-gap-4n} skew=0.3n
 
 * supply and bias stand-in

@@ -147,7 +147,7 @@ Xrst2  vdda bref integrator phase=2 reset=1
 * cycle 3 stretches its phase 2 to four times its length, so that the
 * integrator's settled value follows the point where P2E would fall. The
 * chopper flips at the end of each phase 1 after the reset, so every
-* transfer starts about 10 ns after a flip.
+* transfer starts 15 to 20 ns after a flip.
 * d = 0 with VINP above VINN: input and reference charges add, the largest
 * step the loop can take.
 .param per=3.90625u half={per/2} gap=10n lead=5n edge=2n

@@ -113,7 +113,7 @@ Crstib rstib  0  20f
 Cbit   bit    0  5f
 
 .save v(vdda) v(clk) v(q) v(cal) v(slc) v(pol) v(xdut.p1d) i(vdda) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb)
-+     v(p2e) v(p2eb) v(stb) v(chop) v(ca) v(cab) v(cb) v(cbb) v(epp) v(epn) v(enp) v(enn)
++     v(p2e) v(p2eb) v(stb) v(chop) v(xdut.cen) v(ca) v(cab) v(cb) v(cbb) v(epp) v(epn) v(enp) v(enn)
 +     v(r1) v(r1b) v(r2) v(r2b) v(b1) v(b1b) v(b0) v(b0b) v(rsti) v(rstib) v(bit)
 
 .control
@@ -174,6 +174,7 @@ let dprev = 0
 let setprev = 0
 let overlap = -1
 let window = 1
+let closing = 1
 let flipsab = 0
 let flipsba = 0
 let missing = 0
@@ -296,11 +297,21 @@ while k le 8
     meas tran dmakep  trig v(p1e) val=$&lo fall=1 td=$&tf targ v($newp) val=$&hi fall=1 td=$&tf > /dev/null
     meas tran donn    trig v(p1e) val=$&lo fall=1 td=$&tf targ v($newn) val=$&hi rise=1 td=$&tf > /dev/null
     meas tran donp    trig v(p1e) val=$&lo fall=1 td=$&tf targ v($newp) val=$&lo fall=1 td=$&tf > /dev/null
+    * close of the window: the old set must be off before P1 and the strobe
+    * fall and kick the OTA inputs, and the pair must have taken the new
+    * state (its NMOS line past mid-rail) before the enable falls
+    let dp1 = 1
+    let dcen = 1
+    let dcommit = 1
+    meas tran dp1     trig v(p1e) val=$&lo fall=1 td=$&tf targ v(p1b)   val=$&h rise=1 td=$&tf > /dev/null
+    meas tran dcen    trig v(p1e) val=$&lo fall=1 td=$&tf targ v(xdut.cen) val=$&h fall=1 td=$&tf > /dev/null
+    meas tran dcommit trig v(p1e) val=$&lo fall=1 td=$&tf targ v($newn) val=$&h rise=1 td=$&tf > /dev/null
     let dstart = min(dleaven, dleavep)
     let doff = max(doffn, doffp)
     let dmake = min(dmaken, dmakep)
     let ddone = max(donn, donp)
     let dlast = max(max(max(dclose, dleaven), max(dleavep, doffn)), max(max(doffp, dmaken), max(dmakep, ddone)))
+    let dlast = max(dlast, max(dp1, max(dcen, dcommit)))
     if dlast gt period/2
       let errors = errors + 1
       let missing = missing + 1
@@ -308,6 +319,7 @@ while k le 8
     else
       let overlap = max(overlap, doff - dmake)
       let window = min(window, min(dstart, dclose - ddone))
+      let closing = min(closing, min(dp1 - doffn, dcen - dcommit))
     end
   end
 
@@ -415,11 +427,12 @@ let iphase_ua = -1e6*iavg
 * chopper figures only from flips in both directions with every edge found
 if (missing gt 0) or (flipsab lt 2) or (flipsba lt 2)
   let errors = errors + 1
-  echo chopper flips incomplete: no chop_overlap_ns or chop_window_ns
+  echo chopper flips incomplete: no chop_overlap_ns, chop_window_ns or chop_close_ns
 else
   let chop_overlap_ns = 1e9*overlap
   let chop_window_ns = 1e9*window
-  print chop_overlap_ns chop_window_ns
+  let chop_close_ns = 1e9*closing
+  print chop_overlap_ns chop_window_ns chop_close_ns
 end
 print gap_ns early_ns tdlatch_ns tp1d_ns tdac_ns iphase_ua errors
 .endc

@@ -507,3 +507,52 @@ cycles in each chopper state over every whole number of 16 cycles.
      - minor
      - The nodes are ZP and ZN.
      - ``ota`` bench.
+
+The chopper window was moved to the end of phase 1 after that review
+(design note 7.1). A second reviewer who had no part in the change read
+the final kulon_phase, kulon_ota, kulon_sc and the phase and hold benches,
+by hand and without simulation; rows G1 to G3 are its findings. It found
+sound: the latch cannot hold both sets on with its enables low, one
+window a cycle at most and none in reset or with the clock stopped, a
+commit of about 0.5 ns against a window of 1.6 to 2.4 ns, RST forcing
+set a against CHOP, and a leak of about 0.016 count a conversion at the
+measured hold figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - G1
+     - chop_window measures the start of the flip against P1E, which
+       protects nothing for the summing nodes; the close of the window
+       (P1 and the strobe falling, the enable falling before the latch
+       has taken the new state) had no figure.
+     - minor (evidence)
+     - The phase bench prints chop_close_ns, the smaller of the old set's
+       NMOS line off before P1 falls and the new set's NMOS line past
+       mid-rail before the enable falls; row of at least 0.3 ns.
+     - ``phase`` bench, row chop_close, every corner.
+   * - G2
+     - CHOP had no timing rule against the fall of CLK: a change inside
+       the window releases the latch with both inputs set.
+     - minor
+     - The rule is stated with the pins: CHOP changes only within 1 us
+       after a rising edge of CLK and is stable until 10 ns after the
+       next falling edge. The controller's timing constraints must carry
+       it.
+     - README section 1; the controller's flow when it is built
+       (pending ``controller``).
+   * - G3
+     - The bench phases of the hold, ota, offset and refload benches are
+       not kulon_phase's timing: slower chopper edges, wider gaps, and
+       two different edge tables in ``scripts/offset.tcl`` and
+       ``scripts/phases.tcl``.
+     - minor (evidence)
+     - Not changed yet: the loss at a flip is set by the OTA input
+       difference at the break, which is quiet in every bench. Listed.
+     - pending ``bench-phases``.

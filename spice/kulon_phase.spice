@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* kulon_phase.spice  Phase generator, chopper toggle and switch decode
+* kulon_phase.spice  Phase generator, chopper lines and switch decode
 * ----------------------------------------------------------------------------
 * Static CMOS with current-starved delay stages. Every edge of a cycle
 * follows CLK within about 20 ns, so the edges of one clock edge fall into
@@ -21,11 +21,8 @@ XMP  Y  A  VDDA VDDA sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u p
 
 * delay stage: current-starved inverter, about 1.3 ns into the next gate.
 * The switching pair is at minimum length, so the input sees about 1 fF and
-* its edge does not couple into Y. A stage of L = 2 um gates in its place
-* coupled the input edge into Y through its large gate charge and drove Y
-* past the rails, where the loop transient lost Newton convergence (design
-* note 4.1). The always-on long devices set the ramp current into the MIM
-* load, so Y ramps between the rails without overshoot.
+* its edge does not couple past the rails into Y (design note 4.9). The
+* always-on long devices set the ramp current into the MIM load.
 .subckt kulon_phase_lag A Y VDDA VSSA
 XMN  Y  A    NS   VSSA sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP  Y  A    PS   VDDA sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -140,9 +137,8 @@ Xpdi   P1DB  P1D    VDDA VSSA         kulon_phase_inv
 
 * decision: the comparator's set-reset latch holds d from its decision in
 * phase 1 to the next strobe, so BIT and the DAC lines share one latch
-* DB is held low in reset: nothing sets the comparator's latch before the
-* first strobe, and selects that follow a half-set latch ran away in the
-* supply ramp
+* DB is held low in reset, because nothing sets the comparator's latch
+* before the first strobe (design note 4.10)
 Xq1    Q     RST    DB   VDDA VSSA    kulon_phase_nor2
 Xq2    DB    D      VDDA VSSA         kulon_phase_inv
 * BIT held low during reset
@@ -170,16 +166,14 @@ Xb0c   R1B   B0B    POLB POL VDDA VSSA kulon_phase_tg
 Xb0d   R2B   B0B    POL  POLB VDDA VSSA kulon_phase_tg
 
 * chopper lines, break before make
-* The flip is let through only between the fall of CLK and the fall of P1,
-* when the summing nodes have floated and settled through phase 1: a flip
-* while the OTA still recovers from the strobe and the phase 1 edges swaps
-* the charge on its input gates between the two sides (design note 7.1).
-* CHOP itself may change with the rise of CLK. Each set's NOR is gated by
-* the NMOS line of the other set, which that set's chain drives last, so a
-* set turns on only once both gates of the other are off; outside the
-* window the pair holds its state. RST forces set a.
-* the window opens once P1E is low as well, so no flip starts before the
-* top plates are off VCMI
+* The flip is let through only once CLK and P1E have fallen and before P1
+* falls, when the OTA has settled through phase 1 and the summing nodes
+* float: a flip while the OTA still recovers from the strobe swaps the
+* charge on its input gates between the sides (design note 7.1). CHOP
+* itself may change with the rise of CLK. Each set's NOR is gated by the
+* NMOS line of the other set, which that set's chain drives last, so a set
+* turns on only once both gates of the other are off; outside the window
+* the pair holds its state. RST forces set a.
 Xcen   CLKI  P1E  P1B  RST  CEN  VDDA VSSA kulon_phase_nor4
 Xceb   CEN   CENB   VDDA VSSA         kulon_phase_inv
 Xcki   CHOP  CHOPB  VDDA VSSA         kulon_phase_inv

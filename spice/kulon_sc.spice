@@ -276,7 +276,7 @@ XCSHN    MN    VSSA  cap_cmim w=9.255u l=9.255u mm_ok=1
 * ---- top-plate switches ---------------------------------------------------
 * early phases: tops open before the bottoms move
 * 1 um: VCMI sits where a TG is weakest; 70 kOhm at ss_cold puts 46 ns on
-* C_S + C_A, where 0.3 um left 0.9 % of the phase 2 charge unsettled
+* C_S + C_A
 XMTPRN   TP    P1E   VCMI VSSA sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMTPRP   TP    P1EB  VCMI VDDA sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMTNRN   TN    P1E   VCMI VSSA sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -314,8 +314,8 @@ XMRNCN   RMN   RSTIB VCMI VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * ---- OTA input chopper ----------------------------------------------------
 * set a straight, set b crossed; the OTA chops its fold nodes with the same
 * lines, so the integrator outputs never move with a flip
-* 2 um: 30 kOhm at VCMI at ss_cold, where 0.3 um reached 400 kOhm and left
-* the integrator 22 deg of phase margin
+* 2 um: 30 kOhm at VCMI at ss_cold keeps the pole into the OTA inputs far
+* above the 1.8 MHz crossover (design note 6.1)
 XMCIPAN  SXP   CA    SP   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMCIPAP  SXP   CAB   SP   VDDA sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMCIPBN  SXP   CB    SN   VSSA sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u

@@ -48,9 +48,11 @@ The cells are listed in the table below.
 RST must be released with a rising edge of CLK (a controller clocked on
 that edge does so); the first counted cycle starts with that phase 1. A
 release inside phase 2 moves the DAC and bank lines while P2 is high
-(design review F2). CHOP selects the chopper state (set b when high) and
-may change with a rising edge of CLK; kulon_phase carries the flip out at
-the end of that cycle's phase 1, while the summing nodes float. The
+(design review F2). CHOP selects the chopper state (set b when high). It
+may change only within 1 us after a rising edge of CLK and must be stable
+from then until 10 ns after the next falling edge; kulon_phase carries the
+flip out at the end of that cycle's phase 1, while the summing nodes float
+(design review G2). The
 controller toggles CHOP every 8 cycles (f_S/16), so every whole number of
 16 cycles spends equal cycles in each state and the chopped OTA offset
 cancels in the count.
@@ -131,17 +133,17 @@ and then work. Each first runs `scripts/setup.sh`, which installs Tcl and
 make from Debian where they are missing and checks for ngspice, Magic,
 signoff and the kit.
 
-    make main     # draws the core, then the whole loop on transistors at tt, prints its count
+    make main     # draws the core, then the whole loop on transistors at tt, with progress lines
     make check    # the script tests; .ci/run calls this, draws the core, then signs off
 
 `make main` draws the reference core (`make layout`) and runs the
-256-cycle conversion of the loop bench at tt, printing its count, count
-error, supply current and CPU time; it takes about 51 to 60 minutes of
-CPU, so in CI it ends at the bench's limit (design note 4.1). `make
-states` runs the five state cases at tt. `make loop-fine` runs the same
-conversion with a Newton tolerance of 1e-5, about 70 minutes on one core,
-which is too long for CI; run outside CI with the earlier cells, it
-stopped at 826.2 us (design note 4.1). `make BENCH-CORNER` (for example
+256-cycle conversion of the loop bench at tt on transistors, printing a
+progress line at every tenth of the simulated time and then its count,
+charge balance, count error, residue-corrected error, supply current and
+CPU time. It takes about 45 minutes of CPU (design note 7.4). `make
+states` runs the six state cases at tt. `make loop-fine` runs the main
+conversion with a Newton tolerance of 1e-5, outside CI.
+`make BENCH-CORNER` (for example
 `make ota-ss_cold`) runs one bench at one corner through `signoff sim`.
 `make crossed` runs the block benches at the crossed corners of
 `sweeps/crossed.toml`, outside CI (section 2.2). `make refload-schematic`
