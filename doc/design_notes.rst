@@ -118,7 +118,7 @@ simulations in ngspice with the kit's models.
 4. Phase generator and the whole loop
 -------------------------------------
 
-4.1 Whole-loop transient stops with "timestep too small" (open)
+4.1 Whole-loop transient stops with "timestep too small" (closed by 7.2)
     Transient runs of kulon_adc stop with "timestep too small" at a clock
     edge, naming the first npn13G2 in instance order. The cause was traced
     with a wrapper around the kit's compiled MOSFET and resistor models,
@@ -179,7 +179,8 @@ simulations in ngspice with the kit's models.
     deterministic), but each run took 15 to 24 % more CPU, and with a
     55-minute limit the conversion at tt reached 1002.8 us. This is the
     third recorded attempt at loop_tt: the row stays open, now for the
-    CPU time of the conversion (loop-cpu).
+    CPU time of the conversion (loop-cpu). With the numerics of 7.2 the
+    conversion runs to the end at every corner (7.4).
 
 4.2 Phase generator with slow delays
     The first phase generator (156 transistors) set its delays with slow
@@ -350,7 +351,7 @@ simulations in ngspice with the kit's models.
     is not shown to cause the stops. The extraction cannot carry the
     parameter, so the difference is listed (npn-selft).
 
-5.7 Whole-loop runs on the extracted core stop after the reset
+5.7 Whole-loop runs on the extracted core stopped after the reset (closed by 7.2)
     In the first CI run of this tree, the loop bench stopped with
     "timestep too small" 4.0 us after RST fell at ss_cold (84.1 us) and
     2.0 us after at ff_hot (82.0 us), the slc state run at tt 7.8 us after,
@@ -477,4 +478,22 @@ simulations in ngspice with the kit's models.
     took 11.6 s (tt) and 15.6 s (ss_cold) a cycle. The counts of those
     runs were 22 (tt), 23 (ss_cold) and 21 (ff_hot), 0.19, 0.57 and 0.17
     from their balance, and the residue-corrected errors were -0.0011,
-    -0.0014 and -0.0015 count.
+    -0.0014 and -0.0015 count. In the CI run of commit ca75889 the
+    256-cycle conversions took 3062 s (tt), 3325 s (ss_cold) and 3023 s
+    (ff_hot) of CPU with the other benches sharing the cores, and CI took
+    64 minutes of wall time.
+
+7.5 The CTAT path delivers less than C_B' VBEC in the loop (open)
+    The states bench at tt (signoff sim, extracted core, schematic rest)
+    gave residue-corrected errors of -0.60 count for ctat_minus and
+    +0.33 count for ctat_plus (TA = 0, TB = 7, 64 cycles), against
+    0.0005 to 0.0023 count for the cases with the CTAT path off. Both
+    fit one cause: the loop's CTAT term is about 2.1 mV smaller than the
+    8.8 mV that kulon::sc_lambda gives from the netlist's capacitors, so
+    the effective lambda is about 30 % larger. The refload bench, which
+    measures the charge through C_br in phase 2 without cshunt, read
+    0.996 to 0.998 of C_B' VBEC. The cshunt of the loop deck adds 10 fF
+    to node M (about 3 % of C_M), which explains only a small part. Not
+    traced further yet (pending ctat-charge); the main conversion and
+    the fixed code of the gain-error row (TB = 0) do not use the path,
+    but the TC trim range of the tc bench assumes the netlist's lambda.

@@ -80,13 +80,13 @@ main conversion runs in the ``loop`` bench.
    * - R7
      - The 256-cycle transistor loop may outlast the run limit.
      - can time out loop rows
-     - 16 cycles timed first; only the needed nodes saved; the state
-       cases run in their own bench, in parallel processes at tt. The
-       phase logic has 166 transistors and two edge windows a cycle
-       (design notes 4.2, 4.6 and 4.10).
-     - ``loop`` bench prints cpu_s; 11 to 12 s of CPU a cycle, so a
-       conversion takes 51 to 60 min and ends at the bench's limit in CI
-       (pending loop-cpu and loop_tt).
+     - Only the needed nodes saved; the state cases run in their own
+       bench, in parallel processes at tt; loop numerics and reset cycles
+       per corner (design notes 7.2 to 7.4); the three loop corners run
+       side by side in CI.
+     - ``loop`` bench prints cpu_s: 3022 to 3325 s a conversion in the
+       CI run, within the bench's 90 minutes; CI takes 64 minutes of wall
+       time. Still over the plan's 20 minutes (pending ``loop-cpu``).
    * - R8
      - OTA phase margin benched in phi2 alone; phi1 hold and reset have a
        higher feedback factor.

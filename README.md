@@ -64,29 +64,32 @@ cancels in the count.
 The table below gives every figure of the specification's rows, and of the
 project's own rows, that this tree produces today, each with its run and
 whether it comes from the schematic, the model or an extracted layout.
-"CI run" is `signoff run` on a clean clone of this tree with an empty
-HOME (`.ci/run`, 33 minutes of wall time on 8 cores, exit 0). kulon_bias and
-kulon_ref are simulated from their extracted layout in every bench of both
-configurations; the other cells from their schematics. Rows that are not
-met or not built yet are in `signoff/pending`, which CI prints. Nothing
-comes from the model yet.
+"CI run" is `signoff run` on a clean clone of this tree (commit ca75889)
+with an empty HOME (`.ci/run`, 64 minutes of wall time on 8 cores, exit
+0). kulon_bias and kulon_ref are simulated from their extracted layout in
+every bench of both configurations; the other cells from their
+schematics. Rows that are not met or not built yet are in
+`signoff/pending`, which CI prints. Nothing comes from the model yet.
 
 | row | limit | figure (tt / ss_cold / ff_hot) | netlist | run | status |
 |---|---|---|---|---|---|
 | tc_low, lowest V_REF TC over the trim codes | <= 3000 ppm/C | 2632.9 ppm/C (tt) | extracted core, kulon_sc capacitor ratios | CI run, tc bench | met |
 | tc_high, highest V_REF TC over the trim codes | >= 4000 ppm/C | 4695.9 ppm/C (tt) | extracted core | CI run, tc bench | met |
-| ota_pm, worst of phi1 hold, phi2 transfer, reset | >= 60 deg | 69.95 / 67.54 / 70.59 deg | schematic, real switches | CI run, ota bench | met |
-| cmfb_pm | >= 45 deg | 81.86 / 81.18 / 82.57 deg | schematic | CI run, ota bench | met |
+| loop_tt and loop, 256-cycle count against the charge balance at 20 mV | <= 2 counts | 0.509 / 0.557 / 0.621 (counts 174 / 188 / 166 against 174.51 / 188.56 / 166.62) | extracted core, schematic rest | CI run, loop bench | met |
+| loop_residue (own row), the same count corrected by its final residue on C_I | <= 0.1 count | -0.0092 / -0.0090 / -0.0090 count (about 4 uV of the 20 mV input) | extracted core, schematic rest | CI run, loop bench | met |
+| supply_current, while converting, 1.2 V, 27 C | <= 4 uA | 2.373 uA (tt); 1.731 and 3.284 uA at ss_cold and ff_hot | extracted core, schematic rest | CI run, loop bench | met |
+| loop_states (own row), CTAT path both polarities, SLC, CAL in both SLC states, 0.5 mV | <= 2 counts | 0.925 (ctat_minus); ctat_plus 0.02, slc 0.63, cal_slc0 and cal_slc1 0.00, small 0.29 | extracted core, schematic rest | CI run, states bench (tt) | met |
+| hold_state and hold_level (own rows), integrator state lost across a cycle with a chopper flip and strobe | <= 100 ppm of >= 50 mV | 64.2 / 43.4 / 48.4 ppm of 86.4 / 77.2 / 96.1 mV | schematic | CI run, hold bench | met |
+| ota_pm, worst of phi1 hold, phi2 transfer, reset | >= 60 deg | 65.75 / 66.88 / 65.88 deg | schematic, real switches | CI run, ota bench | met |
+| cmfb_pm | >= 45 deg | 78.89 / 77.09 / 79.86 deg | schematic | CI run, ota bench | met |
+| ota_settle (own row), phase 2 residue at TA = 31 | <= 100 ppm | 0.88 / 1.01 / 7.89 ppm | schematic | CI run, ota bench | met |
 | bias_startup, worst of supply ramp and dead state | <= 500 us | 53.3 / 101.1 / 38.8 us | extracted core | CI run, bias bench | met |
 | core_startup (configuration core) | <= 500 us | 53.3 / 101.1 / 38.8 us | extracted core | CI run, signoff/core.toml, with DRC and LVS clean | met, SIGNOFF PASS |
 | dvbe_match (own row), dVBE tracking after a 27 C trim, worst of 16 samples | <= 0.33 % | 0.1039 % (sample 2, tt) | extracted core | CI run, match bench | met |
-| ref_load (own row), dVBE under the SC load | <= 0.1 % | 0.0027 / 0.056 / 0.049 % | extracted core, schematic rest | CI run, refload bench | met |
-| ota_settle (own row), phase 2 residue at TA = 31 | <= 100 ppm | 0.88 / 2.02 / 11.0 ppm | schematic | CI run, ota bench | met |
-| phase_decode, phase_gap, phase_early (own rows) | 0, >= 1 ns, >= 1 ns | 0; gap 2.90 / 3.75 / 2.25 ns; lead 2.35 / 3.05 / 1.81 ns | schematic | CI run, phase bench | met |
-| offset_precal (stretch, no limit) | | 3 sigma -1300 to +1404 uV (mean 52 uV, sigma 451 uV, 16 samples, tt) | extracted core, schematic rest | CI run, offset bench | printed (chop-timing) |
-| loop_tt, supply_current | 2 counts, 4 uA | no value: the main conversion stopped with "timestep too small" at 355.5 us | extracted core, schematic rest | CI run, loop bench | pending (design notes 4.1, 5.7) |
-| loop (all corners) | 2 counts | no value: ss_cold and ff_hot stopped 4.0 and 2.0 us after RST fell | as above | CI run, loop bench | pending |
-| loop_states (own row) | 2 counts | no value: slc stopped at 87.9 us; ctat_minus 45 of 64 (0.93 counts from its balance), ctat_plus 42 of 64 (0.02), cal_slc0 and cal_slc1 16 of 32 (0.00), worked out from the run's records with the bench's own balance | as above | CI run, states bench | pending |
+| ref_load (own row), dVBE under the SC load | <= 0.1 % | 0.0025 / 0.0541 / 0.0488 % | extracted core, schematic rest | CI run, refload bench | met |
+| phase_decode, phase_gap, phase_early (own rows) | 0, >= 1 ns, >= 1 ns | 0; gap 2.92 / 3.77 / 2.26 ns; lead 2.36 / 3.05 / 1.82 ns | schematic | CI run, phase bench | met |
+| chop_overlap, chop_window, chop_close (own rows) | <= 0, >= 0, >= 0.3 ns | overlap -0.094 / -0.148 / -0.047 ns; window 0.36 / 0.53 / 0.22 ns; close 1.28 / 1.55 / 1.06 ns | schematic | CI run, phase bench | met |
+| offset_precal (stretch, no limit) | | 3 sigma -912 to +1467 uV (mean 278 uV, sigma 397 uV, 16 samples, tt) | extracted core, schematic rest | CI run, offset bench | printed |
 | gain_error, offset_cal, inl, dr, model_agree | see lock | not built | | | pending |
 | logic_bench, logic_reset, flow_* | see lock | not built | | | pending |
 
@@ -99,13 +102,16 @@ names a `signoff sim` bench run.
 |---|---|---|
 | dVBE of the 1:8 pair at 27 C, its TC | 55.04 mV, 3494 ppm/C | CI run, tc bench, extracted core |
 | code nearest 3500 ppm/C | TB = 0 (CTAT off), 3494 ppm/C; largest TC step between codes 15.9 ppm/C | CI run, tc bench, extracted core |
-| OTA A0, VDDA current, VCMI (tt / ss_cold / ff_hot) | 78.0 / 80.0 / 73.3 dB; 1.63 / 1.25 / 1.98 uA; 0.545 / 0.583 / 0.506 V | CI run, ota bench, schematic |
+| full scale at the main code (TA = 16, TB = 0) | 55.04 / 42.27 / 66.29 mV | CI run, loop bench, extracted core |
+| CPU of a 256-cycle conversion, with the reset (10 / 20 / 10 cycles) | 3062 / 3325 / 3023 s | CI run, loop bench (CI's other benches sharing the cores) |
+| residue-corrected errors of the state cases | ctat_minus -0.60, ctat_plus +0.33, slc 0.0023, cal_slc0 and cal_slc1 0.0012, small (0.5 mV) 0.0005 count | CI run, states bench (design note 7.5 on the CTAT cases) |
+| OTA A0, VDDA current, VCMI (tt / ss_cold / ff_hot) | 78.2 / 80.0 / 74.7 dB; 1.63 / 1.25 / 1.98 uA; 0.545 / 0.583 / 0.506 V | CI run, ota bench, schematic |
 | node M at TA = 31, TB = 7 (lowest, highest) and CTAT charge per phase 2 against C_B' VBEC | 0.41 to 0.68 V, 0.998 (tt); 0.41 to 0.74 V, 0.998 (ss_cold); 0.40 to 0.63 V, 0.996 (ff_hot) | CI run, refload bench |
-| VBEC under load against the unloaded leg | -18 / +26 / -844 uV (tt / ss_cold / ff_hot; off-switch leakage at ff_hot, under 0.013 % of V_REF) | CI run, refload bench |
-| OTA and comparator input offsets, 16 samples, tt | OTA mean 507 uV, sigma 1452 uV; comparator mean 0.68 mV, sigma 4.45 mV | CI run, offset bench (about 77 s of CPU a sample) |
+| VBEC under load against the unloaded leg, main code | -10 / +13 / -829 uV (tt / ss_cold / ff_hot; off-switch leakage at ff_hot) | CI run, refload bench |
+| OTA and comparator input offsets, 16 samples, tt | OTA (set a) mean 810 uV, sigma 1313 uV; comparator mean 0.68 mV, sigma 4.45 mV | CI run, offset bench (16 counted cycles, one chopper period; 90 to 306 s of CPU a sample) |
 | drawn core | kulon_bias 68.5 x 87.0 um (5964 um2), kulon_ref 52.5 x 59.7 um (3135 um2); extracted wiring 277 and 95 fF | CI run, signoff/core.toml; picture in `doc/core_layout.png` |
-| phase generator | 168 transistors; 0.19 / 0.17 / 0.36 uA | phase bench, `signoff sim ... phase` |
-| comparator decision time at 1 mV, current | 2.0 ns, 0.019 uA | comp bench, `signoff sim ... comp --corner tt` (no mismatch) |
+| phase generator | 178 transistors; 0.19 / 0.18 / 0.37 uA | CI run, phase bench |
+| comparator decision time at 1 mV, current | 2.0 ns, 0.019 uA | comp bench, `signoff sim ... comp --corner tt` (no mismatch), earlier cells of the same comparator |
 
 ### 2.3 Crossed corners
 
@@ -115,16 +121,19 @@ at 1.14 V (ss_hot_lv), fast and hot at 1.14 V (ff_hot_lv), fast and cold
 at 1.32 V (ff_cold_hv), and slow transistors with fast passives and npn at
 -40 C (ss_cold_bcs) or fast transistors with slow ones at 85 C
 (ff_hot_wcs), each with the input common mode of its temperature. Its
-last run, on the cells of this tree, gave the results below; no row
-failed.
+last run, on the cells of this tree (commit ca75889, fold-node chopper),
+gave the results below; no row failed. The chop_close row was added to
+`sweeps/crossed.toml` after that run started, so its figures were printed
+but not judged there.
 
 | bench | figure over the six corners | worst corner |
 |---|---|---|
 | bias (extracted core) | bias_startup 44.8 to 266.4 us (limit 500) | ff_cold_hv (dead-state start) |
-| ota (schematic) | ota_pm 66.39 to 72.05 deg (limit 60), cmfb_pm 81.24 to 82.58 deg (limit 45), settle_ppm 0 to 7.9 ppm | ss_cold_bcs |
+| ota (schematic) | ota_pm 64.62 to 68.64 deg (limit 60), cmfb_pm 77.89 to 79.86 deg (limit 45), settle_ppm 0 to 6.3 ppm | ff_cold_hv, ss_cold_bcs |
 | comp (schematic) | decision time 1.58 to 2.98 ns, current 14 to 39 nA | ss_cold_bcs |
-| phase (schematic) | 0 errors; gap 1.75 to 4.52 ns, lead 1.36 to 3.80 ns (limits 1 ns) | ff_cold_hv |
-| refload (extracted core, schematic rest) | ref_load 0.0016 to 0.0697 % (limit 0.1); node M 0.37 to 0.76 V; CTAT charge 0.996 to 0.998 of C_B' VBEC | ff_hot_wcs (off-switch leakage) |
+| phase (schematic) | 0 errors; gap 1.76 to 4.55 ns, lead 1.37 to 3.81 ns (limits 1 ns); chopper overlap -0.148 to -0.046 ns (limit 0), window 0.22 to 0.53 ns (limit 0), close 0.67 to 2.26 ns (0.3) | ff_cold_hv, ff_hot_wcs |
+| hold (schematic) | hold_state 35.9 to 89.0 ppm (limit 100), state 75 to 96 mV | ff_hot_lv |
+| refload (extracted core, schematic rest) | ref_load 0.0016 to 0.0688 % (limit 0.1); node M 0.36 to 0.76 V; CTAT charge 0.996 to 0.998 of C_B' VBEC | ff_hot_wcs (off-switch leakage) |
 
 ## 3. Set-up and use
 
@@ -167,8 +176,8 @@ The folders hold the following.
 |---|---|
 | spice/ | one hand-written subcircuit a cell, and the top level |
 | layout/ | core.tcl, the Magic script that draws kulon_bias and kulon_ref |
-| benches/ | ngspice decks (bias, ota, comp, phase) and Tcl command benches (tc, refload, loop, states, offset, match) |
-| scripts/ | measurement procedures (TC fit, charge balance, count error, residue readout, reference load, offset readout), bench phase waveforms, set-up, the layout picture |
+| benches/ | ngspice decks (bias, ota, comp, phase, hold) and Tcl command benches (tc, refload, loop, states, offset, match) |
+| scripts/ | measurement procedures (TC fit, charge balance, count error, residue readout and residue-corrected count, reference load, offset readout), bench phase waveforms, the main job's progress (main.tcl), set-up, the layout picture |
 | sweeps/ | crossed.toml, block benches at crossed corners (outside CI) |
 | tests/ | script tests (`tests/run.tcl`), made-up inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | configurations (kulon.toml for the macro, core.toml for the drawn reference core), locked limits, pending list |
