@@ -483,17 +483,24 @@ simulations in ngspice with the kit's models.
     (ff_hot) of CPU with the other benches sharing the cores, and CI took
     64 minutes of wall time.
 
-7.5 The CTAT path delivers less than C_B' VBEC in the loop (open)
-    The states bench at tt (signoff sim, extracted core, schematic rest)
-    gave residue-corrected errors of -0.60 count for ctat_minus and
-    +0.33 count for ctat_plus (TA = 0, TB = 7, 64 cycles), against
-    0.0005 to 0.0023 count for the cases with the CTAT path off. Both
-    fit one cause: the loop's CTAT term is about 2.1 mV smaller than the
-    8.8 mV that kulon::sc_lambda gives from the netlist's capacitors, so
-    the effective lambda is about 30 % larger. The refload bench, which
-    measures the charge through C_br in phase 2 without cshunt, read
-    0.996 to 0.998 of C_B' VBEC. The cshunt of the loop deck adds 10 fF
-    to node M (about 3 % of C_M), which explains only a small part. Not
-    traced further yet (pending ctat-charge); the main conversion and
-    the fixed code of the gain-error row (TB = 0) do not use the path,
-    but the TC trim range of the tc bench assumes the netlist's lambda.
+7.5 The loop decks' cshunt lowers the CTAT charge by 23 % (open)
+    The states bench at tt gave residue-corrected errors of -0.60 count
+    for ctat_minus and +0.33 count for ctat_plus (TA = 0, TB = 7, 64
+    cycles), against 0.0005 to 0.0023 count for the cases with the CTAT
+    path off (CI run of ca75889). A fit of the change of the C_I voltage
+    in each cycle to its decision, on the records of that run, gives
+    reference steps whose ratio puts the CTAT term at 6.96 mV, against
+    the 9.07 mV that the bench's balance takes from the netlist's
+    capacitors: 77 %. The cause is the numerical aid of 7.2. cap_cmim
+    is a 55 mOhm resistor from PLUS to an internal node and the
+    capacitor from there to MINUS, and cshunt puts 10 fF on that node
+    too. The seven C_B units and C_sh have PLUS on node M, so M carries
+    about 90 fF more than the netlist's 295 fF, and C_B' falls to 0.77 of
+    its value, as measured. The refload bench, which runs without
+    cshunt, reads 0.996 to 0.998 of C_B' VBEC. The circuit is sound; the
+    states bench's balance does not include the capacitance that its own
+    deck adds (pending ctat-balance). The main conversion (TB = 0) has no
+    charge through M; its top plates carry the same extra capacitance,
+    which moves no charge because they sit at VCMI in both phases. The
+    same aid slows the MIM-loaded delay stages of kulon_phase in the loop
+    against the phase bench, which runs without it.

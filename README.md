@@ -104,7 +104,7 @@ names a `signoff sim` bench run.
 | code nearest 3500 ppm/C | TB = 0 (CTAT off), 3494 ppm/C; largest TC step between codes 15.9 ppm/C | CI run, tc bench, extracted core |
 | full scale at the main code (TA = 16, TB = 0) | 55.04 / 42.27 / 66.29 mV | CI run, loop bench, extracted core |
 | CPU of a 256-cycle conversion, with the reset (10 / 20 / 10 cycles) | 3062 / 3325 / 3023 s | CI run, loop bench (CI's other benches sharing the cores) |
-| residue-corrected errors of the state cases | ctat_minus -0.60, ctat_plus +0.33, slc 0.0023, cal_slc0 and cal_slc1 0.0012, small (0.5 mV) 0.0005 count | CI run, states bench (design note 7.5 on the CTAT cases) |
+| residue-corrected errors of the state cases | ctat_minus -0.60, ctat_plus +0.33 (the deck's cshunt adds about 90 fF to node M that the balance leaves out, design note 7.5), slc 0.0023, cal_slc0 and cal_slc1 0.0012, small (0.5 mV) 0.0005 count | CI run, states bench |
 | OTA A0, VDDA current, VCMI (tt / ss_cold / ff_hot) | 78.2 / 80.0 / 74.7 dB; 1.63 / 1.25 / 1.98 uA; 0.545 / 0.583 / 0.506 V | CI run, ota bench, schematic |
 | node M at TA = 31, TB = 7 (lowest, highest) and CTAT charge per phase 2 against C_B' VBEC | 0.41 to 0.68 V, 0.998 (tt); 0.41 to 0.74 V, 0.998 (ss_cold); 0.40 to 0.63 V, 0.996 (ff_hot) | CI run, refload bench |
 | VBEC under load against the unloaded leg, main code | -10 / +13 / -829 uV (tt / ss_cold / ff_hot; off-switch leakage at ff_hot) | CI run, refload bench |
