@@ -52,10 +52,9 @@ release inside phase 2 moves the DAC and bank lines while P2 is high
 may change only within 1 us after a rising edge of CLK and must be stable
 from then until 10 ns after the next falling edge; kulon_phase carries the
 flip out at the end of that cycle's phase 1, while the summing nodes float
-(design review G2). The
-controller toggles CHOP every 8 cycles (f_S/16), so every whole number of
-16 cycles spends equal cycles in each state and the chopped OTA offset
-cancels in the count.
+(design review G2). The controller toggles CHOP every 8 cycles (f_S/16),
+so every whole number of 16 cycles spends equal cycles in each state and
+the chopped OTA offset cancels in the count.
 
 ## 2. Results
 
@@ -151,9 +150,9 @@ progress line at every tenth of the simulated time and then its count,
 charge balance, count error, residue-corrected error, supply current and
 CPU time. It takes about 45 minutes of CPU (design note 7.4). `make
 states` runs the six state cases at tt. `make loop-fine` runs the main
-conversion with a Newton tolerance of 1e-5, outside CI.
-`make BENCH-CORNER` (for example
-`make ota-ss_cold`) runs one bench at one corner through `signoff sim`.
+conversion with a Newton tolerance of 1e-5, outside CI. `make
+BENCH-CORNER` (for example `make ota-ss_cold`) runs one bench at one
+corner through `signoff sim`.
 `make crossed` runs the block benches at the crossed corners of
 `sweeps/crossed.toml`, outside CI (section 2.2). `make refload-schematic`
 runs the refload bench at ss_cold on the schematic core. `make png`
