@@ -22,7 +22,7 @@ if {[catch {
 }
 
 puts [format "count = %d" [dict get $main count]]
-puts [format "balance = %.3f" [expr {[dict get $main cycles] * (1.0 + [dict get $main vs] / [dict get $main fs]) / 2.0}]]
+puts [format "balance = %.3f" [dict get $main balance]]
 puts [format "count_err = %.3f" [dict get $main err]]
 puts [format "resid_err = %.4f" [expr {abs([dict get $main resid])}]]
 puts [format "resid_signed = %.4f" [dict get $main resid]]

@@ -196,10 +196,15 @@ proc kulon::fs_mod {ca cs vref} {
     return [expr {$ca / $cs * $vref}]
 }
 
+# Ones that the charge balance gives over n cycles: n (1 + x) / 2 with
+# x = V_S / FS_mod.
+proc kulon::balance {n vs ca cs vref} {
+    return [expr {$n * (1.0 + $vs / [fs_mod $ca $cs $vref]) / 2.0}]
+}
+
 # Distance of a count of ones over n cycles from the charge balance.
 proc kulon::count_err {count n vs ca cs vref} {
-    set x [expr {$vs / [fs_mod $ca $cs $vref]}]
-    return [expr {abs($count - $n * (1.0 + $x) / 2.0)}]
+    return [expr {abs($count - [balance $n $vs $ca $cs $vref])}]
 }
 
 # Values of a waveform at ascending instants, linearly interpolated, one pass.
@@ -263,7 +268,7 @@ proc kulon::residue_counts {dvci ones n vs ca cs vref ci} {
         error "residue needs cycles, a positive C_A and a positive V_REF"
     }
     set reference [expr {2.0 * $ca * $vref}]
-    return [expr {$ones - $ci * $dvci / $reference - $n * (1.0 + $cs * $vs / ($ca * $vref)) / 2.0}]
+    return [expr {$ones - $ci * $dvci / $reference - [balance $n $vs $ca $cs $vref]}]
 }
 
 # ---- capacitors of the netlist ---------------------------------------------

@@ -208,10 +208,11 @@ proc loop::balance {cases} {
         set vs [expr {[dict get $case cal] ? 0.0
                       : ([dict get $case slc] ? -1.0 : 1.0) * [dict get $run vs]}]
         set err [kulon::count_err [dict get $run count] [dict get $run cycles] $vs $ratio 1.0 $vref]
+        set balance [kulon::balance [dict get $run cycles] $vs $ratio 1.0 $vref]
         set resid [kulon::residue_counts [dict get $run dvci] [dict get $run count] \
                        [dict get $run cycles] $vs [side_mean $design ca] [side_mean $design cs] \
                        $vref $ci]
-        dict set result $name [dict merge $run [dict create err $err resid $resid \
+        dict set result $name [dict merge $run [dict create err $err resid $resid balance $balance \
                                    fs [expr {$ratio * $vref}] dvbe $dvbe]]
     }
     return $result

@@ -7,14 +7,14 @@ source [file join [file dirname [file normalize [info script]]] phases.tcl]
 namespace eval offset {
     variable tclk    3.90625e-6
     variable resets  2
-    # the controller toggles CHOP every 8 counted cycles
-    variable chop    8
+    # chopper rate of the bench phases
+    variable chop    $::phases::chop
     # drift span: one chopper period from the middle of the first half
     # period, so that it holds one flip each way
     variable first   4
     variable cycles  20
     # drift runs before the bench gives up on the comparator's pattern, at
-    # about 70 s each within the bench's 10 minutes
+    # about 70 s each within the bench's 20 minutes
     variable tries   6
 }
 

@@ -171,3 +171,7 @@ refuses main_simulated_garbled {main::simulated " Reference value :  1.2e-05x "}
 near main_stop {main::stop_time "* deck\ntran 10n 1.082e-3 0 20n\n"} 1.082e-3 1e-12
 near main_stop_prefix {main::stop_time "tran 10n 1082u 0 20n"} 1.082e-3 1e-12
 refuses main_no_tran {main::stop_time "* deck\n.end\n"} {no tran}
+# balance of 256 cycles at 20 mV with FS_mod = 55 mV: 256 (1 + 20/55) / 2
+near balance_known {kulon::balance 256 0.020 225e-15 225e-15 0.055} 174.5454545 1e-6
+# C_A twice C_S doubles the full scale and halves the input's share
+near balance_ratio {kulon::balance 256 0.020 2.0 1.0 0.055} [expr {128 * (1 + 0.020 / 0.110)}] 1e-9
