@@ -2,10 +2,10 @@
 # Makefile  Kulon-gauge tests, benches and sign-off
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/kulon.toml
-BENCHES := bias ota comp phase hold tc refload loop states offset match
+BENCHES := bias ota comp phase hold tc refload loop states offset match model
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup check main layout png signoff lock clean loop-fine crossed refload-schematic $(BENCHES)
+.PHONY: all setup check main layout png plots logic flow signoff lock clean loop-fine crossed refload-schematic $(BENCHES)
 
 all: check
 
@@ -28,6 +28,20 @@ layout:
 # picture of the core for the datasheet (committed, generated)
 png: layout
 	$(PYTHON_EXE) scripts/core_png.py
+
+# datasheet curves from the records of a sign-off run (default: the last
+# `make signoff`), e.g. make plots RUN=/tmp/clone/build/signoff/kulon
+RUN ?= build/signoff/kulon
+plots:
+	sh scripts/setup.sh plots
+	tclsh scripts/plots.tcl $(RUN) doc
+
+# controller: Icarus bench around the loop model, and the stock OpenROAD flow
+logic: setup
+	signoff sim $(CONFIG) logic
+
+flow: setup
+	signoff sim $(CONFIG) flow
 
 # one bench at one corner, e.g. make ota-ss_cold
 define bench_rule

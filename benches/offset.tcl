@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kulon.tcl]
 source [file join $root scripts offset.tcl]
+source [file join $root scripts model.tcl]
 
 kulon::require_env offset {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
 set dir $env(SIGNOFF_DIR)
@@ -91,12 +92,22 @@ if {[catch {
     set precal [expr {[kulon::residue_input [offset::drift $states $offset::first $period] \
                            [offset::ones $pattern $period $offset::first] $period $ca $cs $vref $ci]
                       - [dict get $run vs]}]
+
+    # ---- after calibration, in the loop model ----------------------------------
+    # The shunt carries 2 A (40 mV) in the first calibration half and -1 A in
+    # the second. The model opens the pins under CAL as kulon_sc does; the
+    # transistor evidence that they keep 40 mV out is the states bench.
+    set calibrated [model::calibrated_offset [file join $dir model] $header $netlist \
+                        [dict get $run ota] $centre {0.040 -0.020}]
 } message]} {
     puts stderr "offset: $message"
     exit 1
 }
 
 puts [format "offset_precal_uv = %.3f" [expr {1e6 * $precal}]]
+puts [format "offset_cal_uv = %.3f" [expr {1e6 * abs([dict get $calibrated offset])}]]
+puts [format "offset_cal_signed_uv = %.3f" [expr {1e6 * [dict get $calibrated offset]}]]
+puts [format "offset_uncal_model_uv = %.3f" [expr {1e6 * [dict get $calibrated uncalibrated]}]]
 puts [format "ota_offset_uv = %.1f" [expr {1e6 * [dict get $run ota]}]]
 puts [format "comp_offset_mv = %.4f" [expr {1e3 * $centre}]]
 puts [format "comp_hysteresis_mv = %.4f" [expr {1e3 * $hysteresis}]]

@@ -53,6 +53,15 @@ if {[catch {
         }
     }
     set summary [kulon::tc_summary $entries 3500.0 3000.0 4000.0]
+
+    # every code's TC, for the datasheet's plot
+    set channel [open [file join $dir codes.dat] w]
+    foreach entry $entries {
+        lassign $entry tc code
+        puts $channel [format "%d %d %d %d %.3f" $code [expr {$code % 32}] [expr {($code / 32) % 8}] \
+                           [expr {$code / 256}] $tc]
+    }
+    close $channel
     set at27 [lsearch -real -exact $temps 27.0]
     if {$at27 < 0} {
         set dvbe27 [kulon::interpolate $temps $dvbes 27.0]

@@ -504,3 +504,73 @@ simulations in ngspice with the kit's models.
     which moves no charge because they sit at VCMI in both phases. The
     same aid slows the MIM-loaded delay stages of kulon_phase in the loop
     against the phase bench, which runs without it.
+
+8. Loop model, controller and flow
+----------------------------------
+
+8.1 What the model holds and what it leaves out
+    model/kulon_loop.sv updates the charge on the summing-node island
+    once a cycle. Every bottom plate swaps, so the input moves 2 s C_S V_S
+    and the reference 2 (C_A dVBE -/+ C_B' VBEC) a cycle, with
+    C_B' = C_B C_br / C_M. The island settles in phase 2 with the OTA's
+    open-loop gain A against C_I, C_p and the top plates, and the top
+    plates leave it in phase 1, so the state leaks by about
+    C_top / (A C_I) a cycle (1e-4 at tt). The OTA offset sits on the
+    island with the sign of the chopper set that CHOP selects at the end
+    of phase 1; the comparator offset adds to the decision. A Gaussian
+    input-referred noise a cycle, seeded, stands for kT/C, the OTA and
+    the reference (an estimate from .noise, 8.5). The parameters come
+    from block runs at the corner (benches/model.tcl): dVBE and VBEC of
+    the extracted core over -40 to 85 C, the OTA's gain at each
+    temperature of the gain sweep, its unity-gain frequency and white
+    noise, the reference noise under the C_A load, and the capacitors of
+    the netlist. Left out: switch leakage on the island, the reference
+    droop under the switched load (ref_load, 0.05 % at most), incomplete
+    phase 2 settling (ota_settle, 8 ppm at most), side mismatch of the
+    capacitors, the OTA's gain over its output swing and the comparator's
+    noise and hysteresis.
+
+8.2 Fixed code chosen by the model (design review D4)
+    The code nearest 3500 ppm/C (TA = 16, TB = 0, CTAT off) leaves
+    -0.337 % of gain error on the charge balance at tt and 0.352 % in the
+    model. The model bench scans every code on the balance over
+    -40 to 85 C and prints the best: TA = 31, TB = 1, POL = 0 (code 63),
+    -0.235 % on the balance at every corner, 0.255 % in the model at tt.
+    The controller's fixed code is therefore 63. The loop bench keeps
+    TA = 16, TB = 0, because its deck's cshunt lowers the CTAT charge by
+    23 % (7.5), which at code 63 would move its residue by about
+    0.08 count against the loop_residue limit of 0.1; the states bench
+    converts with the CTAT path on.
+
+8.3 First model fault moved no figure
+    The first planted slip put the PMOS cascode gates on VBP, the fold
+    sources' bias line. The OTA's gain fell from 78.6 to 51.4 dB at tt,
+    but gain error, INL and DR stayed at 0.266 %, 0.008 %FS and 72.5 dB.
+    A first-order loop spreads its decisions evenly over the conversion,
+    so a leak of 3e-3 a cycle acts on the count as a gain term, which
+    the 27 C trim removes, not as a nonlinearity. The planted slip is now
+    the cascode gate drawn on its own drain (a diode load): 31 dB, a leak
+    of a few percent a cycle, INL 0.38 %FS, gain error 2.0 % and DR
+    57.9 dB at tt (model bench runs on a patched copy).
+
+8.4 Controller outputs in reset
+    The controller's first cut cleared every output while rst_n was low,
+    RST included, so the macro was let free during power-on reset and
+    for the two cycles of the reset synchroniser. RST now resets to 1,
+    and the reset test of the logic bench expects it.
+
+8.5 Noise estimate
+    ngspice has no periodic noise analysis, so the noise a cycle is an
+    estimate. kT/C of the top-plate capacitance over two sampling events,
+    kT C_top / C_S^2 referred to the input; the OTA's white input noise
+    at 1 MHz over the phase-2 noise bandwidth (pi/2) beta f_u, sampled on
+    C_top; dVBE from .noise of the core with C_A on each line, sampled
+    twice on C_A. At tt these give 195, 146 and 303 uV a cycle, 389 uV
+    in all, or 6.1 uV over a conversion. The reference term is the
+    largest; it is the diode node's kT/2C under C_A. With quantization
+    the DR row holds 70.7 dB at ff_hot against its limit of 70 dB.
+
+8.6 Icarus traps met by the model
+    A case statement on a string parameter name failed at run time in
+    vvp (operand width mismatch), and associative arrays are not
+    supported, so the parameter file is read with an if-else chain.

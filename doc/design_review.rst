@@ -450,17 +450,21 @@ cycles in each chopper state over every whole number of 16 cycles.
      - blocks the evidence for the model rows
      - The loop bench prints the count corrected by its final residue
        against the balance; the states bench adds a 0.5 mV input and
-       prints each case's residue-corrected error. The cycle-by-cycle
-       comparison with the model waits for the model.
-     - ``loop`` bench, row loop_residue (0.1 count), every corner;
+       prints each case's residue-corrected error. The loop bench then
+       runs the loop model on the same pin voltage with the corner's
+       block parameters and compares the two bit streams cycle by cycle.
+     - ``loop`` bench, rows loop_residue (0.1 count) and model_agree,
+       agree_bits_differ and agree_first_cycle, every corner;
        ``states`` bench, resid_small.
    * - D4
      - The fixed code nearest 3500 ppm/C spends about 0.34 % of gain
        error on the curvature of dVBE.
      - degrades gain-error margin
-     - The fixed code is to be chosen by the smallest worst-case gain
-       error in the model.
-     - ``model`` bench: not built yet, pending.
+     - The model bench scans every code on the model's charge balance
+       over -40 to 85 C and prints the best; the fixed code is that
+       code, TA = 31, TB = 1, POL = 0 (design note 8.2).
+     - ``model`` bench, code_best against code_fixed and the gain error
+       at each temperature, every corner.
    * - E1
      - The hold row measures the output voltage, which on a floating
        summing node also moves by twice the OTA offset at a flip, with no
@@ -545,8 +549,10 @@ measured hold figure.
        after a rising edge of CLK and is stable until 10 ns after the
        next falling edge. The controller's timing constraints must carry
        it.
-     - README section 1; the controller's flow when it is built
-       (pending ``controller``).
+     - README section 1; rtl/kulon_ctrl.sv drives CHOP from a flip-flop
+       on the rise of CLK, and the logic bench checks every CHOP change
+       against both edges.
+     - ``logic`` bench, row logic_bench.
    * - G3
      - The bench phases of the hold, ota, offset and refload benches are
        not kulon_phase's timing: slower chopper edges, wider gaps, and
@@ -556,3 +562,96 @@ measured hold figure.
      - Not changed yet: the loss at a flip is set by the OTA input
        difference at the break, which is quiet in every bench. Listed.
      - pending ``bench-phases``.
+
+
+7. Review of the loop model
+---------------------------
+
+One reviewer who had no part in the model read model/kulon_loop.sv, its
+job bench, scripts/model.tcl and the model, loop and offset benches
+against kulon_sc, kulon_ota, kulon_phase and the plan's definitions, ran
+the model bench at tt and ff_hot, and reran the bench's own job files in
+Icarus with one parameter changed at a time. Rows H1 to H8 are its
+findings. It found sound: the signs of the input, SLC, the decision and
+POL through the DAC and bank decode (noiseless counts within 0.45 of the
+balance at five codes in both SLC states), the finite-gain charge
+update, the reset state, the first counted decision against the loop
+bench and the controller, the chopper instants, the calibration
+arithmetic against the controller's, the gain-error and DR procedures
+against their definitions, the kT/C and OTA noise factors, the fixed
+code against the best code, and the planted cascode fault (INL
+0.0109 to 0.399 %FS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - H1
+     - offset_cal could not fail. The model chopped the whole OTA offset,
+       and the 16 conversions about zero alternated SLC, which cancels
+       any static offset in their mean: with a 500 uV static offset the
+       row read 0.00 uV with and without calibration.
+     - blocks the row
+     - The model has a static offset behind the choppers beside the
+       chopped one. The offset bench runs the sample's offset once as
+       chopped and once as static, reads each SLC state's mean on its own,
+       and prints the worst, with the same reading uncalibrated beside it.
+     - ``offset`` bench, rows offset_cal, offset_uncal_model_uv.
+   * - H2
+     - The reference noise was 4 times too large in power: the two sides
+       see dVBE with opposite signs, C_A (n1 + n2) against 2 C_S.
+     - degrades dr
+     - v2 (C_A / C_S)^2 / 2 (design note 8.5).
+     - ``tests/test_model.tcl``, noise_ref.
+   * - H3
+     - The agreement run added the model's noise, while devices are
+       silent in an ngspice transient: 12 bits differed at tt from
+       cycle 22 with the same count.
+     - degrades the evidence
+     - The agreement run is quiet.
+     - ``loop`` bench, agree_bits_differ.
+   * - H4
+     - The agreement ran at TA = 16, TB = 0 while every figure is at the
+       fixed code, and the model's top-plate capacitance left out the
+       unselected units and the top-plate wire (464 fF against 619 fF).
+     - degrades the evidence
+     - Every unit and the wire are on the island in the model. The loop
+       bench converts at the fixed code (design note 8.2).
+     - ``loop`` bench, rows loop_tt, loop and model_agree.
+   * - H5
+     - The model's OTA gain comes from the OTA alone with ideal DC
+       feedback: 77.9 dB at ff_hot, against 74.7 dB in the ota bench with
+       the switches of kulon_sc.
+     - minor
+     - Not changed: rerun at 74.7 dB the DR moved from 70.68 to 70.61 dB
+       and INL stayed within its noise. Listed in design note 8.1.
+     - ``model`` bench, a0_db.
+   * - H6
+     - INL runs over +-2.5 A at the corner's temperature and divides by
+       2.5 A; the plan wrote +-40 mV divided by 50 mV.
+     - minor
+     - Kept: the specification's full scale is +-2.5 A, fixed in
+       amperes; the datasheet states the span.
+     - ``model`` bench, inl.
+   * - H7
+     - The model ignores the pins under CAL by construction, so the
+       offset bench's different shunt currents in the two calibration
+       halves prove nothing about the pins.
+     - minor (evidence)
+     - The bench says so; the transistor evidence is the states bench's
+       CAL cases with 40 mV on the shunt.
+     - ``states`` bench, cal_slc0 and cal_slc1.
+   * - H8
+     - The parameter loader counted lines, not names: a file with dvbe
+       twice and no vbec loaded with VBEC at zero; a trailing field was
+       taken.
+     - minor
+     - The loader stops on a repeated name, an extra field, an unknown
+       name or a missing one.
+     - ``tests/test_model.tcl``, params_duplicate, params_extra,
+       params_garbled, params_missing, params_unknown.
