@@ -24,8 +24,9 @@ Rclk   clksrc clk  2k
 Cwclk  clk    0    5f
 * Without the wire estimate on CLK one run stopped at a clock edge with a too small time step.
 
-* reset released in phase 2 of the first cycle; static controls
-Vrst   rstsrc 0  pwl(0 {vdd} 3.9u {vdd} 3.903u 0)
+* reset released 2 ns after the rise of CLK that starts cycle 1, as
+* kulon_ctrl releases it; static controls
+Vrst   rstsrc 0  pwl(0 {vdd} {1u+period+2n} {vdd} {1u+period+5n} 0)
 Rrst   rstsrc rst  2k
 Vcal   calsrc 0  {cal*vdd}
 Rcal   calsrc cal  10k
@@ -229,6 +230,21 @@ while k le 8
   if (tstbr lt tp2ef) or (tstbf gt tp2r)
     let errors = errors + 1
     echo strobe outside its window in cycle $&k
+  end
+
+  * No DAC or bank line may move while P2 is high, in the cycle that RST
+  * releases too: they follow P2 at its edges only.
+  let tquiet = tp2r + 20n
+  let tnext = tk + period
+  foreach name r1 r1b r2 r2b b1 b1b b0 b0b
+    let lmax = -1
+    let lmin = -1
+    meas tran lmax max v($name) from=$&tquiet to=$&tnext > /dev/null
+    meas tran lmin min v($name) from=$&tquiet to=$&tnext > /dev/null
+    if (lmax gt h) and (lmin lt h)
+      let errors = errors + 1
+      echo $name moves while P2 is high in cycle $&k
+    end
   end
 
   * decision: latched from Q, held through phase 2

@@ -483,7 +483,7 @@ simulations in ngspice with the kit's models.
     (ff_hot) of CPU with the other benches sharing the cores, and CI took
     64 minutes of wall time.
 
-7.5 The loop decks' cshunt lowers the CTAT charge by 23 % (open)
+7.5 The loop decks' cshunt lowers the CTAT charge by 23 %
     The states bench at tt gave residue-corrected errors of -0.60 count
     for ctat_minus and +0.33 count for ctat_plus (TA = 0, TB = 7, 64
     cycles), against 0.0005 to 0.0023 count for the cases with the CTAT
@@ -498,8 +498,12 @@ simulations in ngspice with the kit's models.
     about 90 fF more than the netlist's 295 fF, and C_B' falls to 0.77 of
     its value, as measured. The refload bench, which runs without
     cshunt, reads 0.996 to 0.998 of C_B' VBEC. The circuit is sound; the
-    states bench's balance does not include the capacitance that its own
-    deck adds (pending ctat-balance). The main conversion (TB = 0) has no
+    states bench's balance did not include the capacitance that its own
+    deck adds. The loop and states benches now add cshunt to C_M for
+    node M and for each cap_cmim with PLUS on it (loop::deck_design).
+    Recomputed on the records of the CI run of commit 8197d6d, the
+    residue-corrected errors become -0.0054 count (ctat_minus) and
+    -0.0007 count (ctat_plus), and the count errors 0.312 and 0.321. The main conversion (TB = 0) has no
     charge through M; its top plates carry the same extra capacitance,
     which moves no charge because they sit at VCMI in both phases. The
     same aid slows the MIM-loaded delay stages of kulon_phase in the loop
@@ -536,11 +540,13 @@ simulations in ngspice with the kit's models.
     model. The model bench scans every code on the balance over
     -40 to 85 C and prints the best: TA = 31, TB = 1, POL = 0 (code 63),
     -0.235 % on the balance at every corner, 0.255 % in the model at tt.
-    The controller's fixed code is therefore 63. The loop bench keeps
-    TA = 16, TB = 0, because its deck's cshunt lowers the CTAT charge by
-    23 % (7.5), which at code 63 would move its residue by about
-    0.08 count against the loop_residue limit of 0.1; the states bench
-    converts with the CTAT path on.
+    The controller's fixed code is therefore 63, and the loop bench
+    converts at it, so that the model is compared with the transistors
+    at the code of its figures. 32-cycle runs of the loop bench at
+    code 63 (signoff sim, schematic rest, extracted core) counted 23 at
+    ss_cold and 21 at ff_hot, residue-corrected errors -0.0073 and
+    -0.0038 count, and the model's bits matched the transistors' in
+    every cycle at both corners.
 
 8.3 First model fault moved no figure
     The first planted slip put the PMOS cascode gates on VBP, the fold
@@ -574,3 +580,16 @@ simulations in ngspice with the kit's models.
     A case statement on a string parameter name failed at run time in
     vvp (operand width mismatch), and associative arrays are not
     supported, so the parameter file is read with an if-else chain.
+
+8.7 Reset release in the phase bench
+    The phase bench released RST in the middle of phase 2 of its first
+    cycle, which the pins' timing rule forbids. It now releases RST 2 ns
+    after the rise of CLK that starts cycle 1, as the controller does,
+    and checks in each of its eight cycles that R1, R2, B1, B0 and their
+    complements stay on one side of mid-rail from 20 ns after P2 rises to
+    the next rise of CLK. The rows held at tt, ss_cold and ff_hot
+    (signoff sim runs). On a copy of the bench with the release planted
+    0.5 us into phase 2 of cycle 2, where the comparator input is low,
+    all eight lines moved while P2 was high and the check failed them,
+    beside the strobe and latch checks of the shortened cycles.
+

@@ -371,13 +371,12 @@ planted layout fault against the present script.
        first counted cycle (up to one count). The loop benches released
        RST in the middle of phase 2.
      - erodes a figure (count_err, model_agree)
-     - RST is released with the rise of CLK, as a controller clocked on
-       that edge does; the loop, states and refload benches now do so.
-       The controller must release RST on the rising edge.
-     - ``loop``, ``states`` and ``refload`` benches; the controller's
-       bench when it is built. The phase bench does not yet check that
-       the lines keep still while P2 is high in the release cycle
-       (pending ``rst-release``).
+     - RST is released with the rise of CLK. rtl/kulon_ctrl.sv does so
+       from a flip-flop, and the loop, states, refload and phase benches
+       release it 2 ns after the rise. The phase bench checks in every
+       cycle that no DAC or bank line moves while P2 is high (design note
+       8.7).
+     - ``logic`` bench; ``phase`` bench, row phase_decode, every corner.
    * - F3
      - scripts/phases.tcl had the POL sense of the bank lines inverted
        against kulon_phase (B1 = POL ? R1 : R2), and its test locked the

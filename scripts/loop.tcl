@@ -9,6 +9,8 @@ namespace eval loop {
     variable resets   {tt 10 ss_cold 20 ff_hot 10}
     # the controller toggles CHOP every 8 cycles (f_S/16)
     variable chop     8
+    # the decks' uniform node capacitance (design note 7.2)
+    variable cshunt   1e-14
     variable root     [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -69,7 +71,9 @@ proc loop::deck {name options} {
         set fine ".option reltol=[kulon::number $env(KULON_RELTOL) KULON_RELTOL]"
     }
     set chop [chop_pwl $t0 [dict get $options cycles] "{vdd}"]
+    variable cshunt
     set map [list @CHOP@ $chop @NAME@ $name @HEADER@ $env(SIGNOFF_HEADER) @FINE@ $fine \
+                 @CSHUNT@ $cshunt \
                  @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root \
                  @CURRENT@ [dict get $options current] @TCLK@ $tclk \
                  @TRST@ $trst @TRST2@ [expr {$trst + 5e-9}] \
@@ -86,7 +90,7 @@ proc loop::deck {name options} {
 * lets the truncation error cut the step before each edge, where trtol 100
 * left Newton failure as the only step control. KLU factors the matrix
 * several times faster than Sparse at ss_cold. Step at most 20 ns.
-.option trtol=10 cshunt=1e-14 klu
+.option trtol=10 cshunt=@CSHUNT@ klu
 @FINE@
 * supply ramp from zero through its source resistance: the operating point
 * of the powered, clocked loop does not converge, so the run starts from the
@@ -199,7 +203,7 @@ proc loop::balance {cases} {
     set result [dict create]
     dict for {name run} $runs {
         set case [dict get $options $name]
-        set design [kulon::sc_design $caps [dict get $case ta] [dict get $case tb]]
+        set design [deck_design $caps [kulon::sc_design $caps [dict get $case ta] [dict get $case tb]]]
         set ratio [kulon::sc_ratio $design]
         set dvbe [expr {[dict get $run vbe1] - [dict get $run vbe8]}]
         set vref [kulon::vref $dvbe [dict get $run vbec] [kulon::sc_lambda $design] \
@@ -216,6 +220,22 @@ proc loop::balance {cases} {
                                    fs [expr {$ratio * $vref}] dvbe $dvbe]]
     }
     return $result
+}
+
+# A kulon::sc_design as the loop decks simulate it: cshunt loads node M of
+# each side, and the internal node of every cap_cmim whose PLUS is on M, so
+# C_M grows by cshunt for each (design note 7.5). caps is the netlist's
+# dict instance -> {value node_plus node_minus}.
+proc loop::deck_design {caps design} {
+    variable cshunt
+    foreach side {p n} {
+        set nodes 1
+        dict for {name entry} $caps {
+            if {[string index $name 0] eq "x" && [lindex $entry 1] eq "m$side"} { incr nodes }
+        }
+        dict set design $side cm [expr {[dict get $design $side cm] + $nodes * $cshunt}]
+    }
+    return $design
 }
 
 # Mean over the two sides of one capacitor of a kulon::sc_design.

@@ -199,3 +199,15 @@ set channel [open [file join $loopdir bank.m] a]
 puts $channel "1e-3 0.5 x"
 close $channel
 refuses bank_garbled {loop::ctat_charge $loopdir bank {cycles 4} 4 10e-15 0.2e-15} {columns|number}
+
+# ---- the decks' own capacitance on node M ----------------------------------
+
+# two cap_cmim with PLUS on M a side (C_B unit and C_sh), C_br with PLUS on
+# the top plate and a plain wire capacitor: M and two internal nodes
+set deck_caps [dict create xcbp1 {2e-15 mp up1} xcshp {100e-15 mp vssa} \
+                   xcbrp {7e-15 tp mp} cw_mp {5e-15 mp vssa} \
+                   xcbn1 {2e-15 mn un1} xcshn {100e-15 mn vssa} \
+                   xcbrn {7e-15 tn mn} cw_mn {5e-15 mn vssa}]
+set deck_in [dict create p {cm 300e-15 ca 1 cs 1 cb 0 cbr 7e-15} n {cm 310e-15 ca 1 cs 1 cb 0 cbr 7e-15}]
+near deck_design_p {dict get [loop::deck_design $deck_caps $deck_in] p cm} [expr {300e-15 + 3 * 1e-14}] 1e-21
+near deck_design_n {dict get [loop::deck_design $deck_caps $deck_in] n cm} [expr {310e-15 + 3 * 1e-14}] 1e-21

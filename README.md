@@ -31,6 +31,9 @@ Sensor With a Tunable Voltage Reference and +-0.6% Gain Error From -40 C to
                                       kulon_comp --Q--> kulon_phase --> BIT
    CLK, RST, CAL, SLC, POL, CHOP ---------------------> kulon_phase
                           phases, DAC and CTAT selects, chopper lines CA/CAB/CB/CBB
+
+   kulon_ctrl (rtl/kulon_ctrl.sv): start-up, calibration, count, offset, gain
+      RST, CAL, SLC, CHOP ---> kulon_adc ---> BIT ---> y = G * s * (c - O N / N_cal)
 ```
 
 The cells are listed in the table below.
@@ -44,6 +47,8 @@ The cells are listed in the table below.
 | kulon_phase | non-overlapping phases from current-starved delay stages, early top-plate phases, strobe (off in reset), break-before-make chopper lines from CHOP (flip at the end of phase 1), DAC, CTAT and input decode, d held at 1 in reset; 178 transistors |
 | kulon_sc | C_S and C_A arrays (150 to 300 fF, 5-bit TA), C_B bank (seven geometric units, TB), capacitive T-attenuator (A = 30), input chopper (2 um) and top-plate switches (1 um), C_I = 0.5 pF, T-switch reset |
 | kulon_adc | top level with wire estimates (not a listed leaf) |
+| kulon_ctrl | synthesisable controller (rtl/kulon_ctrl.sv): 1024-cycle start-up, two 16384-cycle CAL conversions (SLC 0, then 1), 4096-cycle conversions with SLC alternating, CHOP every 8 cycles, y = G D with a 16-bit G |
+| kulon_loop | real-number model of the loop (model/kulon_loop.sv) with kulon_adc's pins; its parameters come from block runs at the corner |
 
 RST must be released with a rising edge of CLK (a controller clocked on
 that edge does so); the first counted cycle starts with that phase 1. A
