@@ -481,7 +481,10 @@ simulations in ngspice with the kit's models.
     -0.0014 and -0.0015 count. In the CI run of commit ca75889 the
     256-cycle conversions took 3062 s (tt), 3325 s (ss_cold) and 3023 s
     (ff_hot) of CPU with the other benches sharing the cores, and CI took
-    64 minutes of wall time.
+    64 minutes of wall time. In the CI run of commit f4be50e, at the
+    fixed code and with the model, logic and flow benches beside them,
+    they took 1679 s (tt), 1888 s (ss_cold) and 1632 s (ff_hot), and CI
+    took 40 minutes.
 
 7.5 The loop decks' cshunt lowers the CTAT charge by 23 %
     The states bench at tt gave residue-corrected errors of -0.60 count
@@ -501,9 +504,11 @@ simulations in ngspice with the kit's models.
     states bench's balance did not include the capacitance that its own
     deck adds. The loop and states benches now add cshunt to C_M for
     node M and for each cap_cmim with PLUS on it (loop::deck_design).
-    Recomputed on the records of the CI run of commit 8197d6d, the
-    residue-corrected errors become -0.0054 count (ctat_minus) and
-    -0.0007 count (ctat_plus), and the count errors 0.312 and 0.321. The main conversion (TB = 0) has no
+    In the CI run of commit f4be50e the residue-corrected errors are
+    -0.0054 count (ctat_minus) and -0.0007 count (ctat_plus), and the
+    count errors 0.312 and 0.321. The main conversion at the fixed code
+    (TB = 1) reads -0.011 count at tt with it, against -0.039 count in
+    the CI run of commit 8197d6d, whose balance left it out. The main conversion (TB = 0) has no
     charge through M; its top plates carry the same extra capacitance,
     which moves no charge because they sit at VCMI in both phases. The
     same aid slows the MIM-loaded delay stages of kulon_phase in the loop
@@ -519,7 +524,8 @@ simulations in ngspice with the kit's models.
     C_B' = C_B C_br / C_M. The island settles in phase 2 with the OTA's
     open-loop gain A against C_I, C_p and the top plates, and the top
     plates leave it in phase 1, so the state leaks by about
-    C_top / (A C_I) a cycle (1e-4 at tt). The OTA offset sits on the
+    C_top / (A C_I) a cycle (1.5e-4 at tt, with every unit of both arrays
+    and the top-plate wire on the island). The OTA offset sits on the
     island with the sign of the chopper set that CHOP selects at the end
     of phase 1; the comparator offset adds to the decision. A Gaussian
     input-referred noise a cycle, seeded, stands for kT/C, the OTA and
@@ -532,14 +538,19 @@ simulations in ngspice with the kit's models.
     droop under the switched load (ref_load, 0.05 % at most), incomplete
     phase 2 settling (ota_settle, 8 ppm at most), side mismatch of the
     capacitors, the OTA's gain over its output swing and the comparator's
-    noise and hysteresis.
+    noise and hysteresis. The OTA's gain comes from the OTA alone with
+    its DC feedback through inductors: 77.9 dB at ff_hot, where the ota
+    bench, with the switches of kulon_sc, reads 74.7 dB. Rerun at
+    74.7 dB, the model's DR at ff_hot moved from 70.68 to 70.61 dB and
+    its INL stayed within its noise (design review H5).
 
 8.2 Fixed code chosen by the model (design review D4)
     The code nearest 3500 ppm/C (TA = 16, TB = 0, CTAT off) leaves
-    -0.337 % of gain error on the charge balance at tt and 0.352 % in the
-    model. The model bench scans every code on the balance over
-    -40 to 85 C and prints the best: TA = 31, TB = 1, POL = 0 (code 63),
-    -0.235 % on the balance at every corner, 0.255 % in the model at tt.
+    -0.337 % of gain error on the charge balance at tt, 0.35 % in the
+    first model runs. The model bench scans every code on the balance
+    over -40 to 85 C and prints the best: TA = 31, TB = 1, POL = 0
+    (code 63, 3510 ppm/C), -0.235 % on the balance at every corner and
+    0.27 % in the model at tt (CI run).
     The controller's fixed code is therefore 63, and the loop bench
     converts at it, so that the model is compared with the transistors
     at the code of its figures. 32-cycle runs of the loop bench at
@@ -571,10 +582,12 @@ simulations in ngspice with the kit's models.
     kT C_top / C_S^2 referred to the input; the OTA's white input noise
     at 1 MHz over the phase-2 noise bandwidth (pi/2) beta f_u, sampled on
     C_top; dVBE from .noise of the core with C_A on each line, sampled
-    twice on C_A. At tt these give 195, 146 and 303 uV a cycle, 389 uV
-    in all, or 6.1 uV over a conversion. The reference term is the
-    largest; it is the diode node's kT/2C under C_A. With quantization
-    the DR row holds 70.7 dB at ff_hot against its limit of 70 dB.
+    twice on C_A, where the two sides see it with opposite signs. At tt
+    these give 169, 130 and 131 uV a cycle, 250 uV in all, or 3.9 uV over
+    a conversion, against 7.6 uV of quantization (CI run). The first cut
+    took the reference term four times too large in power (design review
+    H2) and read 70.7 dB at ff_hot; the DR row now holds 71.6 dB there
+    against its limit of 70 dB.
 
 8.6 Icarus traps met by the model
     A case statement on a string parameter name failed at run time in

@@ -52,7 +52,8 @@ main conversion runs in the ``loop`` bench.
      - blocks dr
      - C_S and C_A are one array design on one code (k_s = 1), so the full
        scale equals V_REF at every code.
-     - ``model`` bench (dr_db, fs_mod_mv): not built yet, pending.
+     - ``model`` bench, row dr and fs_mod_mv, every corner: 71.56 dB at
+       ff_hot, with the OTA and reference noise (CI run).
    * - R4
      - Magic's npn generator gives GDS that the kit's deck refuses.
      - blocks layout
@@ -66,8 +67,10 @@ main conversion runs in the ``loop`` bench.
      - erodes gain error
      - Gain points are means of 16 stepped conversions; curvature has its
        own budget line.
-     - ``model`` bench and the gain-error script tests: not built yet,
-       pending.
+     - ``model`` bench, row gain_error with the single-conversion worst
+       beside it, every corner; ``tests/test_model.tcl`` (known slope and
+       curvature, swapped sign and doubled lambda, truncated sweep,
+       garbled and missing input).
    * - R6
      - CAL bridging the pins stores the shunt current of the calibration
        as offset.
@@ -75,8 +78,10 @@ main conversion runs in the ``loop`` bench.
      - CAL opens both pin switches and ties both C_S bottoms to VINN
        (``kulon_phase`` decode of EPP, EPN, ENP, ENN).
      - ``states`` bench cases cal_slc0 and cal_slc1 with 40 mV at the pins
-       (balanced count expected); the offset bench with current in the
-       shunt is not built yet.
+       (balanced count, transistors). The model opens the pins under CAL
+       by construction, so the offset bench's calibration with 2 A and
+       -1 A in its two halves shows only the controller's arithmetic
+       (design review H7).
    * - R7
      - The 256-cycle transistor loop may outlast the run limit.
      - can time out loop rows
@@ -84,9 +89,9 @@ main conversion runs in the ``loop`` bench.
        bench, in parallel processes at tt; loop numerics and reset cycles
        per corner (design notes 7.2 to 7.4); the three loop corners run
        side by side in CI.
-     - ``loop`` bench prints cpu_s: 3022 to 3325 s a conversion in the
-       CI run, within the bench's 90 minutes; CI takes 64 minutes of wall
-       time. Still over the plan's 20 minutes (pending ``loop-cpu``).
+     - ``loop`` bench prints cpu_s: 1632 to 1888 s a conversion in the
+       CI run, within the bench's 90 minutes; CI took 40 minutes of
+       wall time. Still over the plan's 20 minutes (pending ``loop-cpu``).
    * - R8
      - OTA phase margin benched in phi2 alone; phi1 hold and reset have a
        higher feedback factor.

@@ -26,7 +26,7 @@ proc gnuplot {script} {
     if {[catch {exec gnuplot << $script} message]} { error "gnuplot: $message" }
 }
 
-set style {set terminal pngcairo size 640,400 font "DejaVu Sans,10"
+set style {set terminal pngcairo size 640,400 font "DejaVu Sans,10" noenhanced
 set grid
 set key bottom right
 }
