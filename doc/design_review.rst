@@ -551,12 +551,11 @@ measured hold figure.
      - minor
      - The rule is stated with the pins: CHOP changes only within 1 us
        after a rising edge of CLK and is stable until 10 ns after the
-       next falling edge. The controller's timing constraints must carry
-       it.
+       next falling edge. flow/constraint.sdc holds every controller
+       output to 1 us after the rise of CLK.
      - README section 1; rtl/kulon_ctrl.sv drives CHOP from a flip-flop
-       on the rise of CLK, and the logic bench checks every CHOP change
-       against both edges.
-     - ``logic`` bench, row logic_bench.
+       on the rise of CLK, and the ``logic`` bench (row logic_bench)
+       checks every CHOP change against both edges.
    * - G3
      - The bench phases of the hold, ota, offset and refload benches are
        not kulon_phase's timing: slower chopper edges, wider gaps, and
