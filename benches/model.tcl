@@ -24,15 +24,6 @@ set gain_currents {-2.0 -1.0 -0.5 0.5 1.0 2.0}
 set steps 16
 set noise_seeds {11 12 13 14 15 16 17 18}
 
-# ---- jobs --------------------------------------------------------------------
-proc cal_jobs {} {
-    return "convert $model::ncal 1 0 0\nconvert $model::ncal 1 1 0\n"
-}
-
-proc code_job {} {
-    return "code [dict get $model::code ta] [dict get $model::code tb] [dict get $model::code pol]\n"
-}
-
 if {[catch {
     set blocks [model::blocks $dir $header $netlist $gain_temps $corner_temp]
     foreach name {caps c k temps dvbes vbecs a0 fu noise} { set $name [dict get $blocks $name] }
@@ -65,6 +56,8 @@ if {[catch {
     }
 
     # ---- gain sweep, two halves side by side -----------------------------------
+    # every job sets the fixed code and calibrates first
+    set opening "[model::code_line $model::code][model::cal_lines]"
     set jobs [dict create]
     set half [expr {[llength $gain_temps] / 2}]
     foreach name {gain_low gain_high} temps_part [list [lrange $gain_temps 0 $half-1] \
@@ -72,12 +65,9 @@ if {[catch {
         set text ""
         foreach t $temps_part {
             set lsb [expr {2.0 * [dict get $fs $t] / $model::nconv}]
-            append text "params [dict get $params $t]\n[code_job][cal_jobs]"
+            append text "params [dict get $params $t]\n$opening"
             foreach current $gain_currents {
-                for {set j 0} {$j < $steps} {incr j} {
-                    set vs [expr {[model::shunt_at $t] * $current + ($j - ($steps - 1) / 2.0) * $lsb / $steps}]
-                    append text [format "convert %d 0 %d %.9e\n" $model::nconv [expr {$j % 2}] $vs]
-                }
+                append text [model::stepped_lines [expr {[model::shunt_at $t] * $current}] $lsb $steps]
             }
         }
         dict set jobs $name $text
@@ -85,22 +75,19 @@ if {[catch {
 
     # ---- INL at the corner: 33 currents over full scale --------------------------
     set lsb [expr {2.0 * [dict get $fs $corner_temp] / $model::nconv}]
-    set text "params [dict get $params $corner_temp]\n[code_job][cal_jobs]"
+    set text "params [dict get $params $corner_temp]\n$opening"
     set inl_currents {}
     for {set i 0} {$i < 33} {incr i} {
         set current [expr {-2.5 + 5.0 * $i / 32.0}]
         lappend inl_currents $current
-        for {set j 0} {$j < $steps} {incr j} {
-            set vs [expr {[model::shunt_at $corner_temp] * $current + ($j - ($steps - 1) / 2.0) * $lsb / $steps}]
-            append text [format "convert %d 0 %d %.9e\n" $model::nconv [expr {$j % 2}] $vs]
-        }
+        append text [model::stepped_lines [expr {[model::shunt_at $corner_temp] * $current}] $lsb $steps]
     }
     dict set jobs inl $text
 
     # ---- dynamic range: 33 inputs over +-40 mV, 8 noise seeds -------------------
     # each input sits 2.5 mV from the last plus a golden-ratio fraction of an
     # LSB, so that together they sample the quantization error evenly
-    set text "params [dict get $params $corner_temp]\n[code_job][cal_jobs]"
+    set text "params [dict get $params $corner_temp]\n$opening"
     set dr_inputs {}
     for {set i 0} {$i < 33} {incr i} {
         set fraction [expr {fmod($i * 0.6180339887, 1.0) - 0.5}]
@@ -120,7 +107,7 @@ if {[catch {
     set quiet [model::values $blocks $corner_temp 0.0 0.0 0.0 1]
     dict set quiet noise_v 0.0
     set quiet [model::write [file join $dir params_quiet.txt] [model::params_text $quiet]]
-    set text "params $quiet\n[code_job][cal_jobs]"
+    set text "params $quiet\n$opening"
     set conversion 0
     foreach vs $dr_inputs {
         append text [format "convert %d 0 %d %.9e\n" $model::nconv [expr {$conversion % 2}] $vs]
@@ -145,9 +132,7 @@ if {[catch {
             set lsb [expr {2.0 * [dict get $fs $t] / $model::nconv}]
             set step [expr {$lsb / $steps / [model::shunt_at $t]}]
             foreach current $gain_currents index [lsearch -all $gain_currents *] {
-                set first [expr {2 + $index * $steps}]
-                set readings [lmap row [lrange $block $first [expr {$first + $steps - 1}]] \
-                                  {model::reading $row $offset}]
+                set readings [model::readings $block [expr {2 + $index * $steps}] $steps $offset]
                 lappend points [list $t $current $readings $step]
             }
         }
@@ -158,18 +143,14 @@ if {[catch {
     set offset [model::offset [lrange $rows 0 1]]
     set inl_points {}
     foreach current $inl_currents index [lsearch -all $inl_currents *] {
-        set first [expr {2 + $index * $steps}]
-        lappend inl_points [list $current [lmap row [lrange $rows $first [expr {$first + $steps - 1}]] \
-                                              {model::reading $row $offset}]]
+        lappend inl_points [list $current [model::readings $rows [expr {2 + $index * $steps}] $steps $offset]]
     }
     set inl [model::inl $inl_points 2.5]
 
     # records for the datasheet's plots
     set text ""
-    foreach point $points {
-        lassign $point t current readings
-        append text [format "%.1f %.2f %.5f\n" $t $current \
-            [expr {100.0 * ([dict get $gain gain] * [kulon::mean $readings] / $current - 1.0)}]]
+    foreach entry [dict get $gain each] {
+        append text [format "%.1f %.2f %.5f\n" {*}$entry]
     }
     model::write [file join $dir gain.dat] $text
     set text ""

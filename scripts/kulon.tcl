@@ -430,20 +430,35 @@ proc kulon::ngspice {dir deck_name deck_text} {
     return [check_log $log]
 }
 
-# Several decks (dict name -> text) at once, one ngspice process and one
-# thread each; fails if any of them fails.
-proc kulon::ngspice_parallel {dir decks} {
+# Shell commands (dict name -> command) side by side in dir, each writing
+# its output to name.log there. Returns "" when all succeed, else the
+# message naming the ones that failed.
+proc kulon::parallel {dir commands} {
     set script "cd [list $dir]\nstatus=0\n"
-    dict for {name text} $decks {
-        write_run $dir $name.sp $text
-        append script "ngspice -b $name.sp > $name.log 2>&1 &\npid_$name=\$!\n"
+    dict for {name command} $commands {
+        append script "$command > $name.log 2>&1 &\npid_$name=\$!\n"
     }
-    dict for {name text} $decks {
+    dict for {name command} $commands {
         append script "wait \$pid_$name || { echo \"$name failed\"; status=1; }\n"
     }
     append script "exit \$status\n"
     if {[catch {exec sh -c $script} message]} {
-        error "ngspice: $message"
+        return $message
+    }
+    return ""
+}
+
+# Several decks (dict name -> text) at once, one ngspice process and one
+# thread each; fails if any of them fails.
+proc kulon::ngspice_parallel {dir decks} {
+    set commands [dict create]
+    dict for {name text} $decks {
+        write_run $dir $name.sp $text
+        dict set commands $name "ngspice -b $name.sp"
+    }
+    set failed [parallel $dir $commands]
+    if {$failed ne ""} {
+        error "ngspice: $failed"
     }
     set logs [dict create]
     dict for {name text} $decks {

@@ -46,18 +46,11 @@ proc model::capacitors {caps} {
         dict set result cs_b$bit [apply $mean [dict get $value xcsp$bit] [dict get $value xcsn$bit]]
         dict set result ca_b$bit [apply $mean [dict get $value xcap$bit] [dict get $value xcan$bit]]
     }
-    set cm 0.0
-    foreach side {p n} {
-        set cm [expr {$cm + [dict get $value xcbr$side] + [dict get $value xcsh$side]
-                      + [dict get $value cw_m$side]}]
-        for {set unit 1} {$unit <= 7} {incr unit} {
-            set cm [expr {$cm + [dict get $value xcb$side$unit]}]
-        }
-    }
     for {set unit 1} {$unit <= 7} {incr unit} {
         dict set result cb$unit [apply $mean [dict get $value xcbp$unit] [dict get $value xcbn$unit]]
     }
-    dict set result cm [expr {$cm / 2.0}]
+    set design [kulon::sc_design $caps 0 0]
+    dict set result cm [apply $mean [dict get $design p cm] [dict get $design n cm]]
     dict set result cbr [apply $mean [dict get $value xcbrp] [dict get $value xcbrn]]
     dict set result ci  [apply $mean [dict get $value xcip] [dict get $value xcin]]
     # the top-plate wire belongs to the island in phase 2
@@ -307,23 +300,19 @@ proc model::run {dir jobs} {
         write [file join $dir $name.jobs] $text
         dict set first_params $name $first
     }
-    set script "cd [list $dir]\nstatus=0\n"
+    set commands [dict create]
     dict for {name text} $jobs {
-        append script "vvp -n [list $binary] +kulon_params=[list [dict get $first_params $name]]\
-                       +jobs=$name.jobs +out=$name.out > $name.log 2>&1 &\npid_$name=\$!\n"
+        dict set commands $name "vvp -n [list $binary] +kulon_params=[list [dict get $first_params $name]]\
+                                 +jobs=$name.jobs +out=$name.out"
     }
-    dict for {name text} $jobs {
-        append script "wait \$pid_$name || { echo \"$name failed\"; status=1; }\n"
-    }
-    append script "exit \$status\n"
-    set failed [catch {exec sh -c $script} message]
+    set failed [kulon::parallel $dir $commands]
     set results [dict create]
     dict for {name text} $jobs {
         set log [kulon::slurp [file join $dir $name.log] "model log"]
         if {[regexp -nocase -line {^.*(fatal|error).*$} $log line]} { error "model $name: $line" }
         if {![string match "*model_tb: done*" $log]} { error "model $name did not finish" }
     }
-    if {$failed} { error "vvp: $message" }
+    if {$failed ne ""} { error "vvp: $failed" }
     dict for {name text} $jobs {
         dict set results $name [read_counts [file join $dir $name.out] \
                                     [regexp -all -line {^(convert|trace) } $text]]
@@ -363,6 +352,38 @@ proc model::read_counts {path expected} {
     return $rows
 }
 
+# ---- job lines -------------------------------------------------------------
+
+# Trim pins of a code dict {ta tb pol}.
+proc model::code_line {code} {
+    return "code [dict get $code ta] [dict get $code tb] [dict get $code pol]\n"
+}
+
+# The two calibration conversions, CAL with SLC 0 then 1, at pin voltages
+# first and second.
+proc model::cal_lines {{first 0} {second 0}} {
+    variable ncal
+    return [format "convert %d 1 0 %.9e\nconvert %d 1 1 %.9e\n" $ncal $first $ncal $second]
+}
+
+# steps conversions about centre (V), stepped by lsb/steps; SLC alternates
+# from 0 unless slc is 0 or 1.
+proc model::stepped_lines {centre lsb steps {slc alternate}} {
+    variable nconv
+    set text ""
+    for {set j 0} {$j < $steps} {incr j} {
+        set state [expr {$slc eq "alternate" ? $j % 2 : $slc}]
+        append text [format "convert %d 0 %d %.9e\n" $nconv $state \
+                         [expr {$centre + ($j - ($steps - 1) / 2.0) * $lsb / $steps}]]
+    }
+    return $text
+}
+
+# Readings D of count rows first .. first + count - 1 against a stored offset.
+proc model::readings {rows first count offset} {
+    return [lmap row [lrange $rows $first [expr {$first + $count - 1}]] {reading $row $offset}]
+}
+
 # ---- the controller's arithmetic -------------------------------------------
 
 # Stored offset of the two calibration conversions: O = (c+ + c-) / 2.
@@ -391,7 +412,8 @@ proc model::reading {row offset} {
 # with readings the D of each stepped conversion and current the mean of the
 # stepped currents. G is the least-squares gain at tref over its currents.
 # Returns dict: worst (%, signed), worst_single (%), at (temp current of the
-# worst), per_temp (temp -> worst signed %), gain.
+# worst), per_temp (temp -> worst signed %), each ({temp current %} of every
+# point), gain.
 proc model::gain_error {points tref} {
     set temps {}
     foreach point $points {
@@ -415,9 +437,11 @@ proc model::gain_error {points tref} {
     set gain [expr {$sxy / $sxx}]
     set worst 0.0; set worst_single 0.0; set at {}
     set per_temp [dict create]
+    set each {}
     foreach point $points {
         lassign $point t current readings step
         set error [expr {100.0 * ($gain * [kulon::mean $readings] / $current - 1.0)}]
+        lappend each [list $t $current $error]
         if {abs($error) >= abs($worst)} { set worst $error; set at [list $t $current] }
         if {![dict exists $per_temp $t] || abs($error) > abs([dict get $per_temp $t])} {
             dict set per_temp $t $error
@@ -429,7 +453,16 @@ proc model::gain_error {points tref} {
             if {abs($single) > abs($worst_single)} { set worst_single $single }
         }
     }
-    return [dict create worst $worst worst_single $worst_single at $at per_temp $per_temp gain $gain]
+    return [dict create worst $worst worst_single $worst_single at $at per_temp $per_temp \
+                each $each gain $gain]
+}
+
+# Residuals of readings ys to their least-squares line against inputs xs,
+# referred to the input through the line's slope; what names the figure.
+proc model::line_residuals {xs ys what} {
+    lassign [kulon::line_fit $xs $ys] slope intercept
+    if {$slope == 0.0} { error "$what: readings do not follow the input" }
+    return [lmap x $xs y $ys {expr {($y - ($slope * $x + $intercept)) / $slope}}]
 }
 
 # Residuals of the mean readings to their least-squares line, in percent of
@@ -442,9 +475,7 @@ proc model::inl_residuals {points full_scale} {
         lappend xs $x
         lappend ys [kulon::mean $readings]
     }
-    lassign [kulon::line_fit $xs $ys] slope intercept
-    if {$slope == 0.0} { error "INL: readings do not follow the input" }
-    return [lmap x $xs y $ys {expr {100.0 * ($y - ($slope * $x + $intercept)) / $slope / $full_scale}}]
+    return [lmap residual [line_residuals $xs $ys INL] {expr {100.0 * $residual / $full_scale}}]
 }
 
 # INL: the largest of those residuals, signed.
@@ -463,11 +494,9 @@ proc model::dynamic_range {points reference} {
     if {[llength $points] < 3} { error "dynamic range needs three or more readings" }
     set xs {}; set ys {}
     foreach point $points { lassign $point x y; lappend xs $x; lappend ys $y }
-    lassign [kulon::line_fit $xs $ys] slope intercept
-    if {$slope == 0.0} { error "dynamic range: readings do not follow the input" }
     set sum 0.0
-    foreach x $xs y $ys {
-        set sum [expr {$sum + (($y - ($slope * $x + $intercept)) / $slope) ** 2}]
+    foreach residual [line_residuals $xs $ys "dynamic range"] {
+        set sum [expr {$sum + $residual ** 2}]
     }
     set rms [expr {sqrt($sum / [llength $xs])}]
     if {$rms == 0.0} { error "dynamic range: no error at all" }
@@ -508,7 +537,7 @@ proc model::agree {dir header netlist temp case run} {
     set values [dict merge [values $blocks $temp 0.0 0.0 0.0 1] {noise_v 0.0}]
     set params [write [file join $dir params_agree.txt] [params_text $values]]
     set n [dict get $run cycles]
-    set jobs "params $params\ncode [dict get $case ta] [dict get $case tb] [dict get $case pol]\n"
+    set jobs "params $params\n[code_line $case]"
     append jobs [format "trace %d %d %d %.9e\n" $n [dict get $case cal] [dict get $case slc] [dict get $run vs]]
     set row [lindex [dict get [run $dir [dict create agree $jobs]] agree] 0]
     return [compare_bits [lindex $row 5] [dict get $run bits] [dict get $run count]]
@@ -554,20 +583,16 @@ proc model::calibrated_offset {dir header netlist vos_ota vos_cmp cal_inputs {st
     variable nconv
     variable tref
     set blocks [blocks $dir $header $netlist [list $tref] $tref]
+    lassign $cal_inputs cal_first cal_second
     set jobs [dict create]
     foreach name {chopped static} ota [list $vos_ota 0.0] behind [list 0.0 $vos_ota] {
         set values [values $blocks $tref $ota $behind $vos_cmp 1]
         set params [write [file join $dir params_$name.txt] [params_text $values]]
         set fs [full_scale [dict get $blocks c] $code [dict get $values dvbe] [dict get $values vbec]]
         set lsb [expr {2.0 * $fs / $nconv}]
-        lassign $cal_inputs first second
-        set text "params $params\ncode [dict get $code ta] [dict get $code tb] [dict get $code pol]\n"
-        append text [format "convert %d 1 0 %.9e\nconvert %d 1 1 %.9e\n" $ncal $first $ncal $second]
+        set text "params $params\n[code_line $code][cal_lines $cal_first $cal_second]"
         foreach slc {0 1} {
-            for {set j 0} {$j < $steps} {incr j} {
-                append text [format "convert %d 0 %d %.9e\n" $nconv $slc \
-                                 [expr {($j - ($steps - 1) / 2.0) * $lsb / $steps}]]
-            }
+            append text [stepped_lines 0.0 $lsb $steps $slc]
         }
         dict set jobs $name $text
     }
@@ -578,9 +603,9 @@ proc model::calibrated_offset {dir header netlist vos_ota vos_cmp cal_inputs {st
         set offset [offset [lrange $rows 0 1]]
         set middle [list [expr {$ncal / 2.0}] $ncal]
         foreach slc {0 1} {
-            set block [lrange $rows [expr {2 + $slc * $steps}] [expr {1 + ($slc + 1) * $steps}]]
-            set mean [expr {2.0 * [kulon::mean [lmap row $block {reading $row $offset}]] / $nconv * $fs}]
-            set raw [expr {2.0 * [kulon::mean [lmap row $block {reading $row $middle}]] / $nconv * $fs}]
+            set first [expr {2 + $slc * $steps}]
+            set mean [expr {2.0 * [kulon::mean [readings $rows $first $steps $offset]] / $nconv * $fs}]
+            set raw [expr {2.0 * [kulon::mean [readings $rows $first $steps $middle]] / $nconv * $fs}]
             if {abs($mean) > abs($worst)} { set worst $mean }
             if {abs($raw) > abs($uncalibrated)} { set uncalibrated $raw }
         }

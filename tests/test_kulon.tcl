@@ -175,3 +175,17 @@ refuses main_no_tran {main::stop_time "* deck\n.end\n"} {no tran}
 near balance_known {kulon::balance 256 0.020 225e-15 225e-15 0.055} 174.5454545 1e-6
 # C_A twice C_S doubles the full scale and halves the input's share
 near balance_ratio {kulon::balance 256 0.020 2.0 1.0 0.055} [expr {128 * (1 + 0.020 / 0.110)}] 1e-9
+
+# ---- processes side by side ------------------------------------------------
+
+set side [file join [pwd] build tests parallel]
+file mkdir $side
+same parallel_all_pass {kulon::parallel $side {one {echo one} two {echo two}}} ""
+same parallel_logs {string trim [kulon::slurp [file join $side two.log] log]} two
+same parallel_names_failure {
+    regexp -inline {two failed} [kulon::parallel $side {one true two false}]
+} {{two failed}}
+refuses ngspice_parallel_fails {kulon::ngspice_parallel $side {broken {* deck with no end
+.control
+quit 1
+.endc}}} {ngspice: .*broken failed|ngspice: broken}
