@@ -606,3 +606,15 @@ simulations in ngspice with the kit's models.
     all eight lines moved while P2 was high and the check failed them,
     beside the strobe and latch checks of the shortened cycles.
 
+8.8 The calibrated offset could not fail
+    The first offset_cal of the offset bench ran the sample's whole OTA
+    offset as chopped and averaged 16 conversions whose SLC alternated.
+    SLC inverts a static offset between its two states, so the mean
+    cancelled any static offset whether the converter was calibrated or
+    not: with 500 uV placed behind the choppers the figure read 0.00 uV
+    either way (design review H1). The model now has a static offset
+    beside the chopped one; the bench runs the sample's offset once as
+    each, reads each SLC state's mean on its own, and prints the same
+    reading with the stored offset at mid-scale beside it (0.14 to
+    3.1 mV uncalibrated against 1.7 to 3.7 uV calibrated, CI run).
+
